@@ -30,7 +30,7 @@ deps:
 # SCHEMATICS
 
 # Every leaf schematic and symbol is typed out by its generator under scripts/cells. trim_array
-# places the tgate symbol, so tgate is typed out first.
+# places the tgate symbols, so they are typed out first.
 GENERATED_CELLS := tgate tgate_lvt bias_gen ota_folded1 ota_folded2 cmfb_sc ref_ladder strongarm trim_array phase_gen
 
 schematics:
@@ -45,6 +45,9 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+	@# xschem appends the subcircuits that a cell places (trim_array's switches), which are cells
+	@# of their own: keep the first .subckt only, so that each is defined once
+	@awk '/^\.ends/ && !done { print; done = 1; next } !done' $@ > $@.tmp && mv $@.tmp $@
 
 # MAIN JOB AND TESTS
 

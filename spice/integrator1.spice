@@ -20,43 +20,21 @@ xcsn2 tsn bsn mim_unit12
 xcsn3 tsn bsn mim_unit12
 xcsn4 tsn bsn mim_unit12
 
-* input sampling, bottom plates open last
-xsip1 bsp vinp p1d p1db VDD VSS tgate
-xsip2 bsp vinp p1d p1db VDD VSS tgate
-xsip3 bsp vinp p1d p1db VDD VSS tgate
-xsip4 bsp vinp p1d p1db VDD VSS tgate
-xsin1 bsn vinn p1d p1db VDD VSS tgate
-xsin2 bsn vinn p1d p1db VDD VSS tgate
-xsin3 bsn vinn p1d p1db VDD VSS tgate
-xsin4 bsn vinn p1d p1db VDD VSS tgate
+* input sampling, bottom plates open last; 8 um switches for the 1 pF of Cs1
+xsip bsp vinp p1d p1db VDD VSS tgate_x4
+xsin bsn vinn p1d p1db VDD VSS tgate_x4
 
 * DAC: y = 1 puts vref on the p side and VSS on the n side
-xsdp1 bsp vref dacp dacpb VDD VSS tgate
-xsdp2 bsp vref dacp dacpb VDD VSS tgate
-xsdp3 bsp vref dacp dacpb VDD VSS tgate
-xsdp4 bsp vref dacp dacpb VDD VSS tgate
-xsgp1 bsp VSS  dacn dacnb VDD VSS tgate
-xsgp2 bsp VSS  dacn dacnb VDD VSS tgate
-xsgp3 bsp VSS  dacn dacnb VDD VSS tgate
-xsgp4 bsp VSS  dacn dacnb VDD VSS tgate
-xsdn1 bsn vref dacn dacnb VDD VSS tgate
-xsdn2 bsn vref dacn dacnb VDD VSS tgate
-xsdn3 bsn vref dacn dacnb VDD VSS tgate
-xsdn4 bsn vref dacn dacnb VDD VSS tgate
-xsgn1 bsn VSS  dacp dacpb VDD VSS tgate
-xsgn2 bsn VSS  dacp dacpb VDD VSS tgate
-xsgn3 bsn VSS  dacp dacpb VDD VSS tgate
-xsgn4 bsn VSS  dacp dacpb VDD VSS tgate
+xsdp bsp vref dacp dacpb VDD VSS tgate_x4
+xsgp bsp VSS  dacn dacnb VDD VSS tgate_x4
+xsdn bsn vref dacn dacnb VDD VSS tgate_x4
+xsgn bsn VSS  dacp dacpb VDD VSS tgate_x4
 
 * top plates: VREFMID in phase 1, summing node in phase 2
-xstp1 tsp VREFMID p1 p1b VDD VSS tgate
-xstp2 tsp VREFMID p1 p1b VDD VSS tgate
-xstn1 tsn VREFMID p1 p1b VDD VSS tgate
-xstn2 tsn VREFMID p1 p1b VDD VSS tgate
-xsup1 tsp sp p2 p2b VDD VSS tgate
-xsup2 tsp sp p2 p2b VDD VSS tgate
-xsun1 tsn sn p2 p2b VDD VSS tgate
-xsun2 tsn sn p2 p2b VDD VSS tgate
+xstp tsp VREFMID p1 p1b VDD VSS tgate_x2
+xstn tsn VREFMID p1 p1b VDD VSS tgate_x2
+xsup tsp sp p2 p2b VDD VSS tgate_x2
+xsun tsn sn p2 p2b VDD VSS tgate_x2
 
 * Ci1: 96 units a side, top plates on the summing nodes
 xcip1 sp x1p mim_unit12

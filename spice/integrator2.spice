@@ -11,14 +11,11 @@ xcrp trp brp mim_unit12
 xcrn trn brn mim_unit12
 
 * sampling of x1, near VDD/2, so lvt gates
-xsxp1 bsp x1p p1d p1db VDD VSS tgate_lvt
-xsxp2 bsp x1p p1d p1db VDD VSS tgate_lvt
-xsxn1 bsn x1n p1d p1db VDD VSS tgate_lvt
-xsxn2 bsn x1n p1d p1db VDD VSS tgate_lvt
+xsxp bsp x1p p1d p1db VDD VSS tgate_lvt_x2
+xsxn bsn x1n p1d p1db VDD VSS tgate_lvt_x2
 
 * bottom plates shorted across the pair in phase 2, so x1's common mode moves no charge
-xssh1 bsp bsn p2d p2db VDD VSS tgate_lvt
-xssh2 bsp bsn p2d p2db VDD VSS tgate_lvt
+xssh bsp bsn p2d p2db VDD VSS tgate_lvt_x2
 
 * Cs2 top plates
 xstp tsp VREFMID p1 p1b VDD VSS tgate

@@ -92,6 +92,6 @@ C {devices/lab_pin.sym} 1620 -230 0 0 {name=l49 lab=nmid}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l51 lab=vbn}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l52 lab=VSS}
-T {replica of the folding sinks, 1.5 um/uA} 1660 -220 0 0 0.18 0.18 {}
+T {replica of the folding sinks, 2.25 um/uA} 1660 -220 0 0 0.18 0.18 {}
 T {its Vds equals the folding node, so vbn} 1660 -204 0 0 0.18 0.18 {}
 T {balances the OTA currents} 1660 -188 0 0 0.18 0.18 {}

@@ -23,4 +23,4 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l6 lab=a}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l7 lab=enb}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l8 lab=VDD}
 T {L = 0.35 um is the kit minimum for the lvt pfet} 660 -20 0 0 0.18 0.18 {}
-T {W = 6 um: peak 4.1 kOhm near 0.8 V at ss, -40 C, 1.62 V} 660 -4 0 0 0.18 0.18 {}
+T {W = 6 um a finger: peak 4.1 kOhm near 0.8 V at ss, -40 C, 1.62 V} 660 -4 0 0 0.18 0.18 {}

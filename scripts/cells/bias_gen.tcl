@@ -41,7 +41,7 @@ sch::text 1200 -700 "NMOS BIASES" 0.3
 sch::fet MNCB nfet_01v8 1200 -200 vbnc vbnc VSS VSS 0.8 1 1 {{narrow diode: folding nodes near 0.23 V at tt}}
 sch::fet MNREPC nfet_01v8 1600 -400 vbn vbnc nmid VSS 12 1 2 {{cascode at the OTA cascode density}}
 sch::fet MNREP nfet_01v8 1600 -200 nmid vbn VSS VSS 22.5 3 2 {
-    {replica of the folding sinks, 1.5 um/uA}
+    {replica of the folding sinks, 2.25 um/uA}
     {its Vds equals the folding node, so vbn}
     {balances the OTA currents}
 }

@@ -35,26 +35,31 @@ proc lines {notes device} {
 # one side of the fold, named by its output
 proc fold {side x {notes {}}} {
     set tag [string toupper $side]
-    sch::fet MP$tag pfet_01v8 $x -600 top$side vbp VDD VDD 157.5 3 7 [lines $notes source]
-    sch::fet MPC$tag pfet_01v8 $x -400 out$side vbpc top$side VDD 105 1 7 [lines $notes pcascode]
-    sch::fet MNC$tag nfet_01v8 $x -200 out$side vbnc fold$side VSS 42 1 7 [lines $notes ncascode]
-    sch::fet MSF$tag nfet_01v8 $x 0 fold$side vbn VSS VSS 45 3 4 [lines $notes fixed]
-    sch::fet MSC$tag nfet_01v8 $x 200 fold$side cmctrl VSS VSS 146.25 3 13 [lines $notes controlled]
+    sch::fet MP$tag pfet_01v8 $x -600 top$side vbp VDD VDD 360 3 16 [lines $notes source]
+    sch::fet MPC$tag pfet_01v8 $x -400 out$side vbpc top$side VDD 360 1.5 16 [lines $notes pcascode]
+    sch::fet MNC$tag nfet_01v8 $x -200 out$side vbnc fold$side VSS 144 1.5 16 [lines $notes ncascode]
+    sch::fet MSF$tag nfet_01v8 $x 0 fold$side vbn VSS VSS 67.5 3 6 [lines $notes fixed]
+    sch::fet MSC$tag nfet_01v8 $x 200 fold$side cmctrl VSS VSS 225 3 20 [lines $notes controlled]
 }
 
 sch::text 1200 -760 "FOLDING SINKS AND CASCODES" 0.3
 fold p 1200 {
     source {
-        {35 uA, same unit as the tail}
+        {80 uA, same unit as the tail}
         {L = 3 um keeps its offset share near 0.3 mV}
     }
-    pcascode {{35 uA, weak inversion: saturated down to 0.1 V}}
-    ncascode {{35 uA, weak inversion: output low limit near 0.3 V}}
-    fixed {{fixed quarter of the 85 uA sink, on vbn}}
+    pcascode {
+        {80 uA, weak inversion: saturated down to 0.1 V}
+        {L = 1.5 um, with the n cascode's, gives back}
+        {most of the gain that the larger sinks take}
+    }
+    ncascode {{80 uA, weak inversion: output low limit near 0.3 V}}
+    fixed {{fixed 30 uA of the 130 uA sink, on vbn}}
     controlled {
-        {CMFB share of the sink, 65 uA}
-        {1.5 um/uA at L = 3 um like the vbn replica}
-        {long device keeps its offset share near 0.5 mV}
+        {CMFB share of the sink, 100 uA}
+        {2.25 um/uA at L = 3 um like the vbn replica}
+        {sink 1.3 times the tail, so a full step}
+        {never starves the cascode}
     }
 }
 fold n 1900

@@ -16,8 +16,8 @@ proc count {number noun} {
     return [expr {$number == 1 ? "$number $noun" : "$number ${noun}s"}]
 }
 
-proc tgate {x y a b en enb} {
-    sch::subcircuit tgate.sym [sch::next x] $x $y [list a $a b $b en $en enb $enb VDD VDD VSS VSS]
+proc tgate {x y a b en enb {symbol tgate.sym}} {
+    sch::subcircuit $symbol [sch::next x] $x $y [list a $a b $b en $en enb $enb VDD VDD VSS VSS]
 }
 
 # SIDES
@@ -34,7 +34,8 @@ foreach {side y0 positive negative} {p 0 TRIMN TRIMP n 1400 TRIMP TRIMN} {
         set y [expr {$y0 + 200*($bit + 1)}]
         set bottom bottom_$side$bit
         set units [expr {1 << $bit}]
-        set switches [expr {max(1, $units/2)}]
+        set scale [expr {max(1, $units/2)}]
+        set symbol [expr {$scale == 1 ? "tgate.sym" : "tgate_x$scale.sym"}]
         for {set unit 0} {$unit < $units} {incr unit} {
             sch::mim [sch::next C] [expr {60*$unit}] $y $top $bottom 3.1 3.1
         }
@@ -42,13 +43,11 @@ foreach {side y0 positive negative} {p 0 TRIMN TRIMP n 1400 TRIMP TRIMN} {
             sch::text 0 [expr {$y - 60}] "unit 3.1 um square, the same unit as Cs1 and Ci1, so the step tracks the cap corner"
         }
         sch::text [expr {60*$units + 20}] [expr {$y - 40}] \
-            "bit $bit: [count $units unit], [count $switches {tgate unit}] per switch for about the same settling per group"
-        for {set switch 0} {$switch < $switches} {incr switch} {
-            set x [expr {1100 + 800*$switch}]
-            tgate $x $y $bottom VREFMID tmid$bit tmidb$bit
-            tgate [expr {$x + 250}] $y $bottom $positive tpos$bit tposb$bit
-            tgate [expr {$x + 500}] $y $bottom $negative tneg$bit tnegb$bit
-        }
+            "bit $bit: [count $units unit], switches of [count $scale {unit finger}] for about the same settling per group"
+        set x 1100
+        tgate $x $y $bottom VREFMID tmid$bit tmidb$bit $symbol
+        tgate [expr {$x + 250}] $y $bottom $positive tpos$bit tposb$bit $symbol
+        tgate [expr {$x + 500}] $y $bottom $negative tneg$bit tnegb$bit $symbol
     }
 }
 
