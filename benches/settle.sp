@@ -4,20 +4,22 @@
 .include ../spice/integrator2.spice
 .include include/bench_sources.spice
 
+* references and bias on from the start, so that the operating point holds both OTAs biased
+.param lead=1
 vdd VDD 0 {vdd}
 xsrc vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 bench_sources
 
-* Four idle cycles (vin 0, y alternating) let both CMFB loops converge from their initial
-* conditions. Cycle 4 takes x1 to -0.3 V (y = 1), cycle 5 steps it up by a full 0.6 V
-* (vin +0.6 V, y = 0) and cycle 6 down by 0.6 V (vin -0.6 V, y = 1). Inputs change in phase 2,
+* Idle cycles (vin 0, y alternating) until both CMFB loops have brought the output common modes
+* within 1 mV of VCMO. Cycle 6 takes x1 to -0.3 V (y = 1), cycle 7 steps it up by a full 0.6 V
+* (vin +0.6 V, y = 0) and cycle 8 down by 0.6 V (vin -0.6 V, y = 1). Inputs change in phase 2,
 * while they are not sampled, and y just after phi1 rises, as the comparator's latch does.
-vsp vips 0 pwl(0 0.3 2.3u 0.3 2.302u 0.6 2.8u 0.6 2.802u 0   3.6u 0)
-vsn vins 0 pwl(0 0.3 2.3u 0.3 2.302u 0   2.8u 0   2.802u 0.6 3.6u 0.6)
+.param tstep=3.3u
+vsp vips 0 pwl(0 0.3 {tstep} 0.3 {tstep + 2n} 0.6 {tstep + 500n} 0.6 {tstep + 502n} 0   {tstep + 1.3u} 0)
+vsn vins 0 pwl(0 0.3 {tstep} 0.3 {tstep + 2n} 0   {tstep + 500n} 0   {tstep + 502n} 0.6 {tstep + 1.3u} 0.6)
 rip vips vinp 1k
 rin vins vinn 1k
 
-vy ys 0 pwl(0 {vdd} 505n {vdd} 507n 0 1005n 0 1007n {vdd} 1505n {vdd} 1507n 0 2005n 0 2007n {vdd}
-+ 2505n {vdd} 2507n 0 3005n 0 3007n {vdd})
+vy ys 0 pulse({vdd} 0 505n 2n 2n 498n 1u)
 ry ys y 100
 
 * references, biases and phases as in the modulator
@@ -43,23 +45,33 @@ xi2 VDD 0 x1p x1n vref_i VREFMID VCMO vbp vbpc vbnc vbn
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb x2p x2n integrator2
 xcmp x2p x2n p1 ycmp ycmpb VDD 0 strongarm
 
-* start each CMFB near its balance (cmctrl at the vbn bias), the idle cycles take up the rest
+* x1 starts at zero, so that the alternating bit holds it between -0.3 V and 0. Each CMFB starts
+* at its balance, with cmctrl and the refresh plates at vbn and the output plates at VCMO, read
+* from an operating point first because both move with the corner.
+.param bias0=0.64 cm0=0.9
 .ic v(x1p)={vdd/2} v(x1n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2}
-.ic v(xi1.cmc)=0.64 v(xi1.xcmfb.topp)=0.64 v(xi1.xcmfb.topn)=0.64
-.ic v(xi1.xcmfb.botp)={vdd/2} v(xi1.xcmfb.botn)={vdd/2}
-.ic v(xi2.cmc)=0.64 v(xi2.xcmfb.topp)=0.64 v(xi2.xcmfb.topn)=0.64
-.ic v(xi2.xcmfb.botp)={vdd/2} v(xi2.xcmfb.botn)={vdd/2}
+.ic v(xi1.cmc)={bias0} v(xi1.xcmfb.topp)={bias0} v(xi1.xcmfb.topn)={bias0}
+.ic v(xi1.xcmfb.botp)={cm0} v(xi1.xcmfb.botn)={cm0}
+.ic v(xi2.cmc)={bias0} v(xi2.xcmfb.topp)={bias0} v(xi2.xcmfb.topn)={bias0}
+.ic v(xi2.xcmfb.botp)={cm0} v(xi2.xcmfb.botn)={cm0}
 
-.save v(x1p) v(x1n) v(p2)
-.tran 0.2n 3.49u 0 0.5n
+.save v(x1p) v(x1n) v(p2) v(VCMO) v(vbn)
+.tran 0.2n 4.49u 0 0.5n
 
 .control
+op
+let bias = v(vbn)
+let cm = v(VCMO)
+alterparam bias0=$&bias
+alterparam cm0=$&cm
+reset
 set wr_singlescale
 set wr_vecnames
 run
 let x1d = v(x1p) - v(x1n)
 let x1cm = (v(x1p) + v(x1n))/2
+let vcmo = v(VCMO)
 let p2 = v(p2)
-wrdata settle.dat x1d x1cm p2
+wrdata settle.dat x1d x1cm vcmo p2
 .endc
 .end

@@ -17,7 +17,6 @@ proc main {arguments} {
         set margin [measure::loop_margin $frequencies $loop]
         dict set results $phase pm [dict get $margin pm_deg]
         dict set results $phase fc [dict get $margin fc_hz]
-        dict set results $phase zp [measure::zero_pole_ratio $frequencies $loop]
         dict set results $phase rr [dict get [measure::loop_margin $frequencies [measure::complex_vector $table grr]] pm_deg]
         dict set results $phase cm [dict get [measure::loop_margin $frequencies [measure::complex_vector $table gcm]] pm_deg]
     }
@@ -32,9 +31,6 @@ proc main {arguments} {
     }
     foreach phase {p1 p2} {
         puts [format "fc_%s_mhz = %.6g" $phase [expr {[dict get $results $phase fc] * 1e-6}]]
-    }
-    foreach phase {p1 p2} {
-        puts [format "zp_%s = %.6g" $phase [dict get $results $phase zp]]
     }
     puts [format "rr_pm_deg = %.6g" $worst(rr)]
     puts [format "cm_pm_deg = %.6g" $worst(cm)]

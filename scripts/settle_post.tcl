@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+# The step's two ends (--from, --to) are signed levels of x1d; every other option is a positive number.
 proc parse_options {arguments defaults} {
     set options $defaults
     if {[llength $arguments] % 2} {
@@ -10,16 +11,24 @@ proc parse_options {arguments defaults} {
         if {![dict exists $defaults $name]} {
             error "unknown option '$name', expected one of [dict keys $defaults]"
         }
-        if {![measure::is_number $value] || !($value > 0)} {
+        if {![measure::is_number $value]} {
+            error "option $name needs a number, got '$value'"
+        }
+        if {$name ni {--from --to} && !($value > 0)} {
             error "option $name needs a positive number, got '$value'"
         }
         dict set options $name $value
+    }
+    foreach name {--from --to} {
+        if {[dict get $options $name] eq ""} {
+            error "option $name, the step's intended level, is missing"
+        }
     }
     return $options
 }
 
 proc main {arguments} {
-    set options [parse_options $arguments {--tol 0.6e-3 --cm-tol 1e-3}]
+    set options [parse_options $arguments {--tol 0.6e-3 --cm-tol 1e-3 --from {} --to {} --ends-tol 10e-3}]
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
@@ -27,6 +36,7 @@ proc main {arguments} {
     set times [measure::vector $table time]
     set difference [measure::vector $table x1d]
     set common [measure::vector $table x1cm]
+    set target [measure::vector $table vcmo]
     set clock [measure::vector $table p2]
     measure::check_waveform $times $clock
 
@@ -60,12 +70,24 @@ proc main {arguments} {
     # SETTLING
     set settle [measure::settle_time $times $difference $start $stop [dict get $options --tol]]
     set cm_settle [measure::settle_time $times $common $start $stop [dict get $options --cm-tol]]
-    set step [expr {[measure::value_at $times $difference $stop] - [measure::value_at $times $difference $start]}]
+    set before [measure::value_at $times $difference $start]
+    set after [measure::value_at $times $difference $stop]
+    set step [expr {$after - $before}]
+
+    # A step that starts or ends off its intended level was taken with the common mode or the
+    # idle pattern still moving, and its settling time is not the full step's.
+    foreach {end level name} [list $before [dict get $options --from] start $after [dict get $options --to] end] {
+        if {abs($end - $level) > [dict get $options --ends-tol]} {
+            error [format "the step's %s is at %.4f V, not %.4f V within %.1f mV" $name $end $level [expr {[dict get $options --ends-tol] * 1e3}]]
+        }
+    }
+    set cm_start [expr {[measure::value_at $times $common $start] - [measure::value_at $times $target $start]}]
 
     puts [format "settle_ns = %.6g" [expr {$settle * 1e9}]]
     puts [format "cm_settle_ns = %.6g" [expr {$cm_settle * 1e9}]]
     puts [format "step_v = %.6g" $step]
     puts [format "phase_ns = %.6g" [expr {($stop - $start) * 1e9}]]
+    puts [format "cm_start_mv = %.6g" [expr {$cm_start * 1e3}]]
 }
 
 if {[catch {main $argv} message]} {

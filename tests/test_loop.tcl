@@ -52,13 +52,6 @@ test loop_ideal_phase1 {
     expect_near [dict get $margin fc_hz] $crossover [expr {0.002 * $crossover}] "phase-1 crossover"
 }
 
-# CC/Cf^2 is 11.975/4 in phase 2 and 8.1125/4 in phase 1.
-test loop_zero_pole_ratio {
-    set frequencies [decades 1e3 1e11 10]
-    expect_near [measure::zero_pole_ratio $frequencies [ideal_loop 1.0e-12 0.55e-12 2.0e-12 2.5e-12 560e-6 $frequencies]] 2.99375 0.002 "phase 2"
-    expect_near [measure::zero_pole_ratio $frequencies [ideal_loop 0 0.55e-12 2.0e-12 2.75e-12 560e-6 $frequencies]] 2.028125 0.002 "phase 1"
-}
-
 # OTHER LOOPS
 
 # K / (s (1 + s/p)^2): a return ratio with two non-dominant poles.
@@ -124,5 +117,4 @@ test loop_garbled {
     expect_error {measure::loop_margin {1e4 1e3} {{10 0} {1 0}}} "*rising*"
     expect_error {measure::loop_margin {1e3 1e4} {{10 0} {nan 0}}} "*not a finite number*"
     expect_error {measure::loop_margin {1e3 1e4} {{10 0} 0.1}} "*not a complex pair*"
-    expect_error {measure::zero_pole_ratio {1e3 1e4} {{10 0} {2 0}}} "*not a feedthrough below 1*"
 }

@@ -46,12 +46,10 @@ test loop_post_holding_in_phase1 {
     lassign [run_script loop_post.tcl {} [list SIGNOFF_DIR $folder]] status output errors
     expect_equal $status 0 "exit status ($errors)"
     set found [figures $output]
-    expect_equal [lsort [dict keys $found]] {cm_pm_deg fc_p1_mhz fc_p2_mhz pm_deg pm_p1_deg pm_p2_deg rr_pm_deg zp_p1 zp_p2} "figures"
+    expect_equal [lsort [dict keys $found]] {cm_pm_deg fc_p1_mhz fc_p2_mhz pm_deg pm_p1_deg pm_p2_deg rr_pm_deg} "figures"
     expect_near [dict get $found pm_p1_deg] 70.73 0.05 "pm_p1_deg"
     expect_near [dict get $found pm_p2_deg] 75.53 0.05 "pm_p2_deg"
     expect_near [dict get $found pm_deg] [dict get $found pm_p1_deg] 1e-9 "pm_deg"
-    expect_near [dict get $found zp_p1] 2.03 0.01 "zp_p1"
-    expect_near [dict get $found zp_p2] 2.99 0.01 "zp_p2"
     expect_near [dict get $found fc_p1_mhz] [expr {[lindex [ideal_margin 0 0.55e-12 2.0e-12 2.75e-12 560e-6] 1] * 1e-6}] 0.05 "fc_p1_mhz"
     expect_near [dict get $found fc_p2_mhz] [expr {[lindex [ideal_margin 1.0e-12 0.55e-12 2.0e-12 2.5e-12 560e-6] 1] * 1e-6}] 0.05 "fc_p2_mhz"
     expect_near [dict get $found rr_pm_deg] [single_pole_margin 20e6 40e6] 0.05 "rr_pm_deg from p2"
@@ -66,7 +64,6 @@ test loop_post_holding_in_phase2 {
     expect_near [dict get $found pm_p1_deg] 75.53 0.05 "pm_p1_deg"
     expect_near [dict get $found pm_p2_deg] 70.73 0.05 "pm_p2_deg"
     expect_near [dict get $found pm_deg] [dict get $found pm_p2_deg] 1e-9 "pm_deg"
-    expect_near [dict get $found zp_p1] 2.99 0.01 "zp_p1"
     expect_near [dict get $found rr_pm_deg] [single_pole_margin 20e6 40e6] 0.05 "rr_pm_deg from p1"
     expect_near [dict get $found cm_pm_deg] [single_pole_margin 20e6 30e6] 0.05 "cm_pm_deg from p2"
 }

@@ -3,7 +3,7 @@
 # Phase-2 pulses start every 500 ns at 250 ns with 2 ns edges, and the file
 # ends inside a fourth, incomplete pulse. Each complete pulse has its own
 # x1d step and time constant, and the third is the one to be measured.
-proc settle_case {folder {columns {time x1d x1cm p2}} {stop 1800e-9} {fall_kick 0}} {
+proc settle_case {folder {columns {time x1d x1cm vcmo p2}} {stop 1800e-9} {fall_kick 0}} {
     set steps {{0.3 30e-9} {-0.2 25e-9} {-0.45 15e-9} {0.5 40e-9}}
     set kicks {{4e-3 20e-9} {-3e-3 25e-9} {6e-3 12e-9} {2e-3 30e-9}}
     set lines [list " [join $columns { }]"]
@@ -28,6 +28,7 @@ proc settle_case {folder {columns {time x1d x1cm p2}} {stop 1800e-9} {fall_kick 
         set base [expr {0.1 + [step_total $steps $cycle]}]
         set x1d $base
         set x1cm 0.9
+        set vcmo 0.8985
         set edge [expr {$rise + 1e-9}]
         if {$local > $edge} {
             lassign [lindex $steps $cycle] size tau
@@ -58,16 +59,25 @@ proc step_total {steps cycle} {
     return $total
 }
 
+# the measured third pulse runs from 0.1 + 0.3 - 0.2 to 0.2 - 0.45, each less its first two tails
+proc ends {} {
+    set steps {{0.3 30e-9} {-0.2 25e-9} {-0.45 15e-9}}
+    set before [expr {0.1 + [step_total $steps 2]}]
+    set after [expr {0.1 + [step_total $steps 3]}]
+    return [list --from [format %.6f $before] --to [format %.6f $after]]
+}
+
 proc expected_settle_ns {size tau tolerance} {
     return [expr {-$tau * log($tolerance / abs($size) + exp(-230e-9 / $tau)) * 1e9}]
 }
 
 test settle_post_last_pulse {
     set folder [settle_case [file join [scratch_folder] settle_last]]
-    lassign [run_script settle_post.tcl {} [list SIGNOFF_DIR $folder]] status output errors
+    lassign [run_script settle_post.tcl [ends] [list SIGNOFF_DIR $folder]] status output errors
     expect_equal $status 0 "exit status ($errors)"
     set found [figures $output]
-    expect_equal [lsort [dict keys $found]] {cm_settle_ns phase_ns settle_ns step_v} "figures"
+    expect_equal [lsort [dict keys $found]] {cm_settle_ns cm_start_mv phase_ns settle_ns step_v} "figures"
+    expect_near [dict get $found cm_start_mv] 1.5 1e-6 "cm_start_mv"
     expect_near [dict get $found settle_ns] [expr {0.8 + [expected_settle_ns 0.45 15e-9 0.6e-3]}] 0.05 "settle_ns"
     expect_near [dict get $found cm_settle_ns] [expr {0.8 + 12 * log(6.0)}] 0.05 "cm_settle_ns"
     expect_near [dict get $found step_v] -0.45 1e-4 "step_v"
@@ -76,7 +86,7 @@ test settle_post_last_pulse {
 
 test settle_post_tolerances {
     set folder [settle_case [file join [scratch_folder] settle_tolerance]]
-    lassign [run_script settle_post.tcl {--tol 1.2e-3 --cm-tol 2e-3} [list SIGNOFF_DIR $folder]] status output errors
+    lassign [run_script settle_post.tcl [concat {--tol 1.2e-3 --cm-tol 2e-3} [ends]] [list SIGNOFF_DIR $folder]] status output errors
     expect_equal $status 0 "exit status ($errors)"
     set found [figures $output]
     expect_near [dict get $found settle_ns] [expr {0.8 + [expected_settle_ns 0.45 15e-9 1.2e-3]}] 0.05 "settle_ns at 1.2 mV"
@@ -85,8 +95,8 @@ test settle_post_tolerances {
 
 # A 1.5 mV common-mode kick 0.6 ns into the fall of p2, before its midpoint.
 test settle_post_switch_off_kick {
-    set folder [settle_case [file join [scratch_folder] settle_fall_kick] {time x1d x1cm p2} 1800e-9 -1.5e-3]
-    lassign [run_script settle_post.tcl {} [list SIGNOFF_DIR $folder]] status output errors
+    set folder [settle_case [file join [scratch_folder] settle_fall_kick] {time x1d x1cm vcmo p2} 1800e-9 -1.5e-3]
+    lassign [run_script settle_post.tcl [ends] [list SIGNOFF_DIR $folder]] status output errors
     expect_equal $status 0 "exit status ($errors)"
     expect_near [dict get [figures $output] cm_settle_ns] [expr {0.8 + 12 * log(6.0)}] 0.05 "cm_settle_ns"
 }
@@ -94,23 +104,23 @@ test settle_post_switch_off_kick {
 # FAILURES
 
 test settle_post_no_folder {
-    expect_script_failure [run_script settle_post.tcl {} {}] "*SIGNOFF_DIR*"
+    expect_script_failure [run_script settle_post.tcl [ends] {}] "*SIGNOFF_DIR*"
 }
 
 test settle_post_missing_file {
     set folder [file join [scratch_folder] settle_none]
     file mkdir $folder
-    expect_script_failure [run_script settle_post.tcl {} [list SIGNOFF_DIR $folder]] "*no such file*"
+    expect_script_failure [run_script settle_post.tcl [ends] [list SIGNOFF_DIR $folder]] "*no such file*"
 }
 
 test settle_post_missing_column {
-    set folder [settle_case [file join [scratch_folder] settle_column] {time x1d p2}]
-    expect_script_failure [run_script settle_post.tcl {} [list SIGNOFF_DIR $folder]] "*no vector named x1cm*"
+    set folder [settle_case [file join [scratch_folder] settle_column] {time x1d vcmo p2}]
+    expect_script_failure [run_script settle_post.tcl [ends] [list SIGNOFF_DIR $folder]] "*no vector named x1cm*"
 }
 
 test settle_post_no_complete_pulse {
-    set folder [settle_case [file join [scratch_folder] settle_short] {time x1d x1cm p2} 400e-9]
-    expect_script_failure [run_script settle_post.tcl {} [list SIGNOFF_DIR $folder]] "*no complete phase-2 pulse*"
+    set folder [settle_case [file join [scratch_folder] settle_short] {time x1d x1cm vcmo p2} 400e-9]
+    expect_script_failure [run_script settle_post.tcl [ends] [list SIGNOFF_DIR $folder]] "*no complete phase-2 pulse*"
 }
 
 test settle_post_garbled_value {
@@ -121,12 +131,32 @@ test settle_post_garbled_value {
     close $channel
     lset lines 100 [regsub {(\S+)$} [lindex $lines 100] nan]
     write_file $path [join $lines \n]
-    expect_script_failure [run_script settle_post.tcl {} [list SIGNOFF_DIR $folder]] "*line 101*nan*"
+    expect_script_failure [run_script settle_post.tcl [ends] [list SIGNOFF_DIR $folder]] "*line 101*nan*"
 }
 
 test settle_post_bad_option {
     set folder [settle_case [file join [scratch_folder] settle_option]]
     expect_script_failure [run_script settle_post.tcl {--tolerance 1e-3} [list SIGNOFF_DIR $folder]] "*unknown option*"
     expect_script_failure [run_script settle_post.tcl {--tol} [list SIGNOFF_DIR $folder]] "*no value*"
-    expect_script_failure [run_script settle_post.tcl {--tol -1} [list SIGNOFF_DIR $folder]] "*positive number*"
+    expect_script_failure [run_script settle_post.tcl [concat {--tol -1} [ends]] [list SIGNOFF_DIR $folder]] "*positive number*"
+    expect_script_failure [run_script settle_post.tcl {--to -0.25} [list SIGNOFF_DIR $folder]] "*--from*missing*"
+}
+
+# Both ends, each off by 12 mV in turn and either way, against the 10 mV allowed.
+test settle_post_step_ends {
+    set folder [settle_case [file join [scratch_folder] settle_ends]]
+    lassign [ends] - from - to
+    foreach {option level name} [list --from [expr {$from + 0.012}] start --from [expr {$from - 0.012}] start \
+                                     --to [expr {$to + 0.012}] end --to [expr {$to - 0.012}] end] {
+        set arguments [dict replace [ends] $option $level]
+        expect_script_failure [run_script settle_post.tcl $arguments [list SIGNOFF_DIR $folder]] "*step's $name*within 10.0 mV*"
+    }
+    set arguments [dict replace [ends] --from [expr {$from + 0.008}]]
+    lassign [run_script settle_post.tcl $arguments [list SIGNOFF_DIR $folder]] status output errors
+    expect_equal $status 0 "exit status with the start 8 mV off ($errors)"
+}
+
+test settle_post_missing_target {
+    set folder [settle_case [file join [scratch_folder] settle_target] {time x1d x1cm p2}]
+    expect_script_failure [run_script settle_post.tcl [ends] [list SIGNOFF_DIR $folder]] "*no vector named vcmo*"
 }

@@ -1,20 +1,20 @@
 * BENCH SOURCES
 
-* Defaults for a deck that sets nothing. tramp ramps the bench supply, vref and ibias from 0;
-* tclk is the first rising edge of phi1.
-.param tramp=1n tclk=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+* Defaults for a deck that sets nothing. tramp ramps the bench supply, vref and ibias from the share
+* lead of their final levels (0: from nothing); tclk is the first rising edge of phi1.
+.param tramp=1n lead=0 tclk=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 
 .subckt bench_sources vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
 
 * bench supply for ibias and the logic levels
-vbs vbs 0 pwl(0 0 {tramp} {vdd})
+vbs vbs 0 pwl(0 {lead*vdd} {tramp} {vdd})
 
 * vref through 100 Ohm
-vrs vrs 0 pwl(0 0 {tramp} 0.6)
+vrs vrs 0 pwl(0 {lead*0.6} {tramp} 0.6)
 rrs vrs vref 100
 
 * ibias: 10 uA pushed into the pin, 10 MOhm and 1 pF across the source
-ibs vbs ibias pwl(0 0 {tramp} 10u)
+ibs vbs ibias pwl(0 {lead*10u} {tramp} 10u)
 rbs vbs ibias 10meg
 cbs vbs ibias 1p
 
