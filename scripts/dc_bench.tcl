@@ -5,15 +5,20 @@ namespace eval dc_run {
     variable input 0.3
     variable settle_cycles 30
     variable average_cycles 256
+    variable threshold 5e-3                ;# |x2| above which a decision must follow its sign
+    variable settings {circuit modulator max_step 10e-9 save {v(xdut.x2p) v(xdut.x2n) v(xdut.p1)}}
 }
 
-# The whole run is one unmeasured window at the trim code, and these lines
-# sample y once a cycle in phase 2 and average the vref pin.
-proc dc_run::sample_lines {first count} {
+# The whole run is one unmeasured window at the trim code. These lines sample
+# y once a cycle in phase 2 and x2 at the comparator's clock edge (p1 rising)
+# in every cycle, and average the vref pin over the averaged cycles.
+proc dc_run::sample_lines {first count vdd} {
     set period $::modulator_run::period
     set start [expr {$first * $period}]
     set lines [list [format ".meas tran vref_dc avg v(xdut.vref_i) from=%.6e to=%.6e" $start [expr {$start + $count * $period}]]]
-    for {set k $first} {$k < $first + $count} {incr k} {
+    for {set k 0} {$k < $first + $count} {incr k} {
+        set edge [expr {max(0, $k * $period - 100e-9)}]
+        lappend lines [format ".meas tran x2_%d find v(xdut.x2p,xdut.x2n) when v(xdut.p1)=%.4g rise=1 td=%.6e" $k [expr {$vdd / 2.0}] $edge]
         lappend lines [format ".meas tran y_%d find v(xdut.y) at=%.6e" $k [expr {$k * $period + $::modulator_run::bit_time}]]
     }
     return $lines
@@ -23,42 +28,50 @@ proc dc_run::main {} {
     variable input
     variable settle_cycles
     variable average_cycles
+    variable threshold
+    variable settings
     set point [modulator_run::point]
 
-    # RUN 1: THE OFFSET BENCH'S TRIM RUN AT 27 C AND 1.8 V
-    set schedule [modulator_run::trim_schedule]
-    set text [modulator_run::trim_run $point dc_run1 "dc run 1: trim at 27 C and 1.8 V, shorted inputs" $schedule]
-    set trim [modulator_run::trim_figures [modulator_run::fit_windows $text $schedule 1.8]]
-    set offset0 [dict get $trim offset0]
-    set step [dict get $trim step]
+    # RUN 1: CODE AT 27 C AND 1.8 V
+    set trim [offset_run::trim $point dc_run1 "dc run 1: trim at 27 C and 1.8 V, shorted inputs" 0]
     set code [dict get $trim code]
 
     # RUN 2: DC INPUT AT THE POINT
     set temp [dict get $point temp]
     set vdd [dict get $point vdd]
-    set schedule [list [list settle $code [expr {$settle_cycles + $average_cycles}]]]
+    set total [expr {$settle_cycles + $average_cycles}]
+    set schedule [list [list settle $code $total]]
+    dict set settings extra [sample_lines $settle_cycles $average_cycles $vdd]
     set text [modulator_run::simulate $point dc_run2 "dc run 2: code $code at $temp C and $vdd V, $input V differential input" \
-                  $temp $vdd $input $schedule [sample_lines $settle_cycles $average_cycles]]
+                  $temp $vdd $input $schedule $settings]
 
     set names [list vref_dc]
-    for {set k $settle_cycles} {$k < $settle_cycles + $average_cycles} {incr k} {
-        lappend names y_$k
+    for {set k 0} {$k < $total} {incr k} {
+        lappend names x2_$k y_$k
     }
     set values [measure::log_values $text $names]
     set levels {}
-    for {set k $settle_cycles} {$k < $settle_cycles + $average_cycles} {incr k} {
+    set states {}
+    for {set k 0} {$k < $total} {incr k} {
         lappend levels [dict get $values y_$k]
+        lappend states [dict get $values x2_$k]
     }
-    set mean [measure::triangular_mean [measure::bits_from_levels $levels $vdd]]
+    set bits [measure::bits_from_levels $levels $vdd]
+    set mean [measure::triangular_mean [lrange $bits $settle_cycles end]]
     set reference [dict get $values vref_dc]
 
     modulator_run::figure error_pct_fs [measure::error_pct_fs $mean $reference $input]
+    modulator_run::figure wrong_decisions [measure::wrong_decisions $states $bits $threshold] %d
     modulator_run::figure mean_y $mean
     modulator_run::figure vref_pin_v $reference
-    modulator_run::figure offset0_mv [expr {$offset0 * 1e3}]
-    modulator_run::figure step_mv [expr {$step * 1e3}]
+    modulator_run::figure offset0_mv [expr {[dict get $trim offset0] * 1e3}]
+    modulator_run::figure step_mv [expr {[dict get $trim step] * 1e3}]
     modulator_run::figure code $code %d
     modulator_run::remark "The code is the nearest integer to minus the code-0 offset over the measured step, clamped to -31 to 31, because no trim search is built yet."
+    set reasons [modulator_run::trim_reasons $trim]
+    foreach reason $reasons {
+        modulator_run::remark "The trim run at 27 C and 1.8 V is suspect, as $reason."
+    }
     modulator_run::report
 }
 

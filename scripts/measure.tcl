@@ -251,18 +251,6 @@ proc measure::settle_time {times values start stop tolerance} {
     return [expr {$exit - $start}]
 }
 
-proc measure::settle_to_target {times values start target tolerance} {
-    check_waveform $times $values
-    if {!($tolerance > 0)} {
-        error "settling tolerance must be positive"
-    }
-    if {$start >= [lindex $times end]} {
-        error "the waveform ends at [lindex $times end], before $start"
-    }
-    lassign [window $times $values $start [lindex $times end]] window_times window_values
-    return [last_exit $window_times $window_values $target $tolerance]
-}
-
 # BITSTREAM AVERAGE
 
 # Latch levels are turned into bits of -1 and +1 here, once. A level
@@ -299,6 +287,29 @@ proc measure::triangular_mean {bits} {
         incr total $weight
     }
     return [expr {double($weighted) / $total}]
+}
+
+# Decisions against the sign of x2 at the comparator's clock edge. Where |x2| is
+# within the threshold either decision is right.
+proc measure::wrong_decisions {levels bits threshold} {
+    if {[llength $levels] != [llength $bits]} {
+        error "[llength $levels] x2 values and [llength $bits] decisions"
+    }
+    require_numbers $levels "x2 values"
+    require_numbers [list $threshold] "decision threshold"
+    if {$threshold < 0} {
+        error "decision threshold $threshold is negative"
+    }
+    set wrong 0
+    foreach level $levels bit $bits {
+        if {$bit ne "1" && $bit ne "-1"} {
+            error "decision '$bit' is not -1 or +1"
+        }
+        if {abs($level) > $threshold && ($level > 0) != ($bit > 0)} {
+            incr wrong
+        }
+    }
+    return $wrong
 }
 
 proc measure::error_pct_fs {mean reference input {full_scale 0.6}} {
@@ -547,18 +558,6 @@ proc measure::loop_margin {frequencies gains} {
         }
     }
     return [dict create pm_deg [expr {180.0 + $phase}] fc_hz $crossover gm_db $gain_margin f180_hz $phase_crossover]
-}
-
-# An estimate of CC/Cf^2, the zero over the closed-loop pole. At the highest
-# frequency the OTA's own gm is assumed to have rolled off, leaving the flat
-# capacitive feedthrough Cf^2/((Co+Cf)(Ci+Cp+Cf)) as |G|.
-proc measure::zero_pole_ratio {frequencies gains} {
-    check_loop $frequencies $gains
-    set feedthrough [magnitude [lindex $gains end]]
-    if {!($feedthrough > 0 && $feedthrough < 1)} {
-        error "loop gain at [lindex $frequencies end] Hz is $feedthrough, not a feedthrough below 1"
-    }
-    return [expr {1.0 / $feedthrough - 1.0}]
 }
 
 # NGSPICE LOGS

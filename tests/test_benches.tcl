@@ -32,8 +32,16 @@ proc modulator_log {schedule offset0 step {a1 0.5} {reference 0.598} {vdd 1.8}} 
     return [join $lines \n]
 }
 
+proc full_schedule {} {
+    return [offset_run::schedule 1]
+}
+
+proc short_schedule {} {
+    return [offset_run::schedule 0]
+}
+
 test bench_trim_figures {
-    set schedule [modulator_run::trim_schedule]
+    set schedule [full_schedule]
     set step [expr {0.598 / 1536}]
     set trim [modulator_run::trim_figures [modulator_run::fit_windows [modulator_log $schedule 2.1e-3 $step] $schedule 1.8]]
     expect_near [dict get $trim offset0] 2.1e-3 1e-9 "offset0"
@@ -49,7 +57,7 @@ test bench_trim_figures {
 
 # The trim bit of 16 units does nothing, so every code above 15 falls short.
 test bench_dead_top_bit {
-    set schedule [modulator_run::trim_schedule]
+    set schedule [full_schedule]
     set step [expr {0.598 / 1536}]
     set text [modulator_log $schedule -1.0e-3 $step]
     set fits [modulator_run::fit_windows $text $schedule 1.8]
@@ -65,7 +73,7 @@ test bench_dead_top_bit {
 }
 
 test bench_wrong_step {
-    set schedule [modulator_run::trim_schedule]
+    set schedule [full_schedule]
     set step [expr {1.03 * 0.598 / 1536}]
     set trim [modulator_run::trim_figures [modulator_run::fit_windows [modulator_log $schedule 0.4e-3 $step] $schedule 1.8]]
     expect_equal [llength [modulator_run::trim_reasons $trim]] 1 "reason count"
@@ -78,9 +86,46 @@ test bench_wrong_step {
     }
 }
 
+# Code 0 and +-31 alone give the code, the step and both ranges, and no weights.
+test bench_short_trim {
+    set schedule [short_schedule]
+    set step [expr {0.598 / 1536}]
+    foreach offset {2.1e-3 -3.3e-3} code {-5 8} {
+        set trim [modulator_run::trim_figures [modulator_run::fit_windows [modulator_log $schedule $offset $step] $schedule 1.8]]
+        expect_near [dict get $trim offset0] $offset 1e-9 "offset0"
+        expect_near [dict get $trim step] $step 1e-9 "step"
+        expect_equal [dict get $trim weights] {} "weights"
+        expect_equal [dict get $trim code] $code "code for $offset V"
+        expect_equal [modulator_run::trim_reasons $trim] {} "reasons"
+    }
+}
+
+# With code 0 and +-31 alone, a dead top bit still shows in both ranges and the step.
+test bench_short_dead_top_bit {
+    set schedule [short_schedule]
+    set step [expr {0.598 / 1536}]
+    set fits [modulator_run::fit_windows [modulator_log $schedule 0.5e-3 $step] $schedule 1.8]
+    foreach name {code31 code-31} code {15 -15} {
+        dict set fits $name offset [expr {0.5e-3 + $code * $step}]
+    }
+    set reasons [modulator_run::trim_reasons [modulator_run::trim_figures $fits]]
+    foreach pattern {"*positive range*" "*negative range*" "*step is*"} {
+        if {![string match $pattern $reasons]} {
+            error "reasons were: $reasons"
+        }
+    }
+}
+
+test bench_trim_windows_missing {
+    set schedule [full_schedule]
+    set fits [modulator_run::fit_windows [modulator_log $schedule 0 [expr {0.598 / 1536}]] $schedule 1.8]
+    expect_error {modulator_run::trim_figures [dict remove $fits code-31]} "*no window code-31*"
+    expect_error {modulator_run::trim_figures [dict remove $fits code4]} "*4 of the 5 bits*"
+}
+
 # The worst residual is kept whichever window has it.
 test bench_worst_residual {
-    set schedule [modulator_run::trim_schedule]
+    set schedule [full_schedule]
     set fits [modulator_run::fit_windows [modulator_log $schedule 0 [expr {0.598 / 1536}]] $schedule 1.8]
     foreach first {code1 code8} second {code8 code1} {
         set trial $fits
@@ -91,16 +136,16 @@ test bench_worst_residual {
 }
 
 test bench_missing_measure {
-    set schedule [modulator_run::trim_schedule]
+    set schedule [full_schedule]
     set text [modulator_log $schedule 0 [expr {0.598 / 1536}]]
-    set text [regsub -line {^x1n_47 = .*$} $text {}]
-    expect_error {modulator_run::fit_windows $text $schedule 1.8} "*x1n_47 is missing*"
+    set text [regsub -line {^x1n_20 = .*$} $text {}]
+    expect_error {modulator_run::fit_windows $text $schedule 1.8} "*x1n_20 is missing*"
 }
 
 test bench_unresolved_latch {
-    set schedule [modulator_run::trim_schedule]
+    set schedule [full_schedule]
     set text [modulator_log $schedule 0 [expr {0.598 / 1536}]]
-    set text [regsub -line {^y_44 = .*$} $text {y_44 = 9.0e-01}]
+    set text [regsub -line {^y_20 = .*$} $text {y_20 = 9.0e-01}]
     expect_error {modulator_run::fit_windows $text $schedule 1.8} "*neither high nor low*"
 }
 
@@ -116,21 +161,67 @@ test bench_trim_pins {
 
 test bench_deck_overrides {
     set point [dict create folder [scratch_folder] header /header.spice temp 125 vdd 1.62 netlist {/cells.spice}]
-    set deck [modulator_run::deck "title" $point 27 1.8 0 [modulator_run::trim_schedule]]
+    set schedule [full_schedule]
+    set cycles [modulator_run::schedule_cycles $schedule]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 7e-9 reltol 2e-4}]
     set lines [split $deck \n]
-    expect_equal [lrange $lines 0 4] {{* title} {.include "/header.spice"} {.temp 27} {.param vdd=1.8} {.include "/cells.spice"}} "deck head"
-    expect_equal [llength [regexp -all -inline -line {^\.meas tran x1p_\d+ } $deck]] 46 "x1 samples"
-    expect_equal [llength [regexp -all -inline -line {^\.meas tran y_\d+ } $deck]] 45 "bits"
-    if {![regexp -line {^\.tran 1n (\S+) } $deck -> stop] || $stop < 55 * 500e-9 + 220e-9} {
+    expect_equal [lrange $lines 0 5] {{* title} {.include "/header.spice"} {.option reltol=2e-4} {.temp 27} {.param vdd=1.8} {.include "/cells.spice"}} "deck head"
+    set measured [expr {$cycles - $offset_run::full_settle_cycles}]
+    expect_equal [llength [regexp -all -inline -line {^\.meas tran x1p_\d+ } $deck]] [expr {$measured + 1}] "x1 samples"
+    expect_equal [llength [regexp -all -inline -line {^\.meas tran y_\d+ } $deck]] $measured "bits"
+    if {![regexp -line {^\.tran 1n (\S+) } $deck -> stop] || $stop < $cycles * 500e-9 + 220e-9} {
         error "the transient stops before the last sample"
     }
-    if {![regexp -line {^\.tran 1n \S+ 0 1e-08$} $deck]} {
-        error "the modulator deck's largest step is not 10 ns"
+    if {![regexp -line {^\.tran 1n \S+ 0 7e-09$} $deck]} {
+        error "the deck's largest step is not the 7 ns asked for"
     }
-    set deck [modulator_run::deck "title" $point 27 1.8 0 [modulator_run::trim_schedule] {} integrator]
-    if {![regexp -line {^\.tran 1n \S+ 0 2e-09$} $deck]} {
-        error "the first integrator's deck for the offset fit has no 2 ns largest step"
+    if {![regexp -line {^xdut .* integrator_stage$} $deck]} {
+        error "the integrator deck holds no integrator_stage"
     }
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit modulator max_step 10e-9}]
+    if {[regexp -line {^\.option} $deck]} {
+        error "a deck without reltol sets options of its own"
+    }
+    if {![regexp -line {^\.tran 1n \S+ 0 1e-08$} $deck] || ![regexp -line {^xdut .* modulator$} $deck]} {
+        error "the modulator deck's step or circuit is wrong"
+    }
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator}} "*no max_step*"
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 0}} "*not a positive number*"
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 reltol x}} "*reltol*"
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit loop max_step 1e-8}} "*unknown circuit*"
+}
+
+# The full trim run has every bit alone and the short one code 0 and +-31 only, each after a settle.
+test bench_offset_schedules {
+    set names [lmap window [offset_run::schedule 1] {lindex $window 0}]
+    expect_equal $names {settle code0 code1 code2 code4 code8 code16 code31 code-31} "full run"
+    set names [lmap window [offset_run::schedule 0] {lindex $window 0}]
+    expect_equal $names {settle code0 code31 code-31} "short run"
+    foreach window [offset_run::schedule 0] {
+        lassign $window name code cycles
+        if {$name ne "settle" && $code ne [string range $name 4 end]} {
+            error "window $name runs at code $code"
+        }
+    }
+}
+
+# Both offset schedules read their own settings, and the trimmed window is the row's 20 cycles.
+test bench_offset_settings {
+    expect_equal [dict get $offset_run::settings circuit] integrator "offset circuit"
+    expect_equal $offset_run::trimmed_cycles 20 "trimmed window"
+    expect_equal [dict get $dc_run::settings circuit] modulator "dc circuit"
+    expect_equal $dc_run::average_cycles 256 "dc window"
+}
+
+# x2 is found at each p1 rising edge from 100 ns before the cycle, and y in phase 2.
+test bench_dc_samples {
+    set lines [dc_run::sample_lines 3 4 1.8]
+    expect_equal [llength $lines] 15 "lines"
+    expect_equal [lindex $lines 0] ".meas tran vref_dc avg v(xdut.vref_i) from=1.500000e-06 to=3.500000e-06" "reference"
+    expect_equal [lindex $lines 1] ".meas tran x2_0 find v(xdut.x2p,xdut.x2n) when v(xdut.p1)=0.9 rise=1 td=0.000000e+00" "x2 in cycle 0"
+    expect_equal [lindex $lines 7] ".meas tran x2_3 find v(xdut.x2p,xdut.x2n) when v(xdut.p1)=0.9 rise=1 td=1.400000e-06" "x2 in cycle 3"
+    expect_equal [lindex $lines 8] ".meas tran y_3 find v(xdut.y) at=1.900000e-06" "y in cycle 3"
+    expect_equal [lindex [dc_run::sample_lines 1 2 1.62] 1] ".meas tran x2_0 find v(xdut.x2p,xdut.x2n) when v(xdut.p1)=0.81 rise=1 td=0.000000e+00" "edge at 1.62 V"
 }
 
 # COMMAND BENCHES AROUND A STAND-IN NGSPICE
@@ -153,7 +244,7 @@ esac
     return $folder
 }
 
-# Each mode gets its own parent folder, and so its own trim cache.
+# Each mode gets its own parent folder.
 proc bench_environment {mode {point point}} {
     set folder [file join [scratch_folder] bench_$mode $point]
     file mkdir $folder
@@ -182,14 +273,14 @@ test bench_wrong_temperature {
     expect_script_failure [run_script offset_bench.tcl {} [bench_environment hot]] "*ran at '125.000000' C, not at 27 C*"
 }
 
-# A second point of the same die reads the first one's trim run and runs ngspice once only.
-test bench_trim_run_shared {
+# Two points of the same die each run their own trim run.
+test bench_points_run_alone {
     set first [run_script offset_bench.tcl {} [bench_environment count first]]
     set second [run_script offset_bench.tcl {} [bench_environment count second]]
     expect_script_failure $first "*is missing*"
     expect_script_failure $second "*is missing*"
     set runs [split [string trim [measure::read_text [file join [fake_ngspice count] runs]]] \n]
-    expect_equal [llength $runs] 1 "ngspice runs for two points"
+    expect_equal [llength $runs] 2 "ngspice runs for two points"
 }
 
 test bench_environment_unset {

@@ -75,35 +75,17 @@ test settle_window_between_samples {
     expect_near $settle [expr {[expected_settle 0.6 10e-9 230.5e-9 0.6e-3] - 0.5e-9}] 0.3e-9 "coarse samples"
 }
 
-test settle_to_target_exponential {
-    lassign [exponential 1e-6 20e-6 0 0.9 1e-6 10e-9] times values
-    set exit [measure::settle_to_target $times $values 2e-6 0.9 10e-3]
-    expect_near $exit [expr {1e-6 + 1e-6 * log(90.0)}] 2e-9 "start-up exit"
-}
-
-test settle_to_target_never_outside {
-    lassign [exponential 1e-6 20e-6 0 0.9 1e-6 10e-9] times values
-    expect_equal [measure::settle_to_target $times $values 10e-6 0.9 10e-3] "" "exit after 10 us"
-}
-
 # FAILURES
 
 test settle_not_covered {
     lassign [exponential 250e-9 480e-9 0 0.6 10e-9 0.1e-9 100e-9] times values
     expect_error {measure::settle_time $times $values 250e-9 490e-9 0.6e-3} "*outside the waveform*"
     expect_error {measure::settle_time $times $values 50e-9 480e-9 0.6e-3} "*outside the waveform*"
-    expect_error {measure::settle_to_target $times $values 50e-9 0.6 0.01} "*outside the waveform*"
-    expect_error {measure::settle_to_target $times $values 600e-9 0.6 0.01} "*before*"
 }
 
 test settle_no_step {
     lassign [exponential 250e-9 480e-9 0.3 0.0 10e-9] times values
     expect_error {measure::settle_time $times $values 250e-9 480e-9 0.6e-3} "*never leaves the band*"
-}
-
-test settle_to_target_never_settles {
-    lassign [exponential 1e-6 3e-6 0 0.9 1e-6 10e-9] times values
-    expect_error {measure::settle_to_target $times $values 1e-6 0.9 10e-3} "*still outside*"
 }
 
 test settle_garbled_waveform {

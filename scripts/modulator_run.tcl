@@ -1,0 +1,420 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval modulator_run {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable period 500e-9
+    variable x1_time 220e-9                ;# x1 sample, late in phase 1
+    variable bit_time 400e-9               ;# y sample, in phase 2
+    variable trim_time 50e-9               ;# trim pins change early in phase 1
+    variable cycles_run 0
+    variable seconds_run 0.0
+    variable figures {}
+}
+
+# ENVIRONMENT
+
+proc modulator_run::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc modulator_run::point {} {
+    set point [dict create folder [setting SIGNOFF_DIR] header [setting SIGNOFF_HEADER] \
+                   temp [setting SIGNOFF_TEMP] vdd [setting SIGNOFF_VDD]]
+    foreach name {temp vdd} {
+        if {![measure::is_number [dict get $point $name]]} {
+            error "SIGNOFF_[string toupper $name] is '[dict get $point $name]', not a number"
+        }
+    }
+    foreach name {folder header} {
+        if {![file exists [dict get $point $name]]} {
+            error "[dict get $point $name] does not exist"
+        }
+    }
+    dict set point netlist [netlists]
+    return $point
+}
+
+# By hand, without signoff, the leaf cells are read from the build.
+proc modulator_run::netlists {} {
+    variable root
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        set files [list $::env(SIGNOFF_NETLIST)]
+    } else {
+        set files [lsort [glob -nocomplain -directory [file join $root build netlist] *.spice]]
+        puts stderr "note: SIGNOFF_NETLIST is not set, so the leaf cells come from build/netlist"
+    }
+    if {![llength $files]} {
+        error "no leaf-cell netlist found"
+    }
+    foreach file $files {
+        if {![file isfile $file]} {
+            error "$file does not exist"
+        }
+    }
+    return $files
+}
+
+proc modulator_run::at_trim_point {point} {
+    return [expr {abs([dict get $point temp] - 27) < 0.01 && abs([dict get $point vdd] - 1.8) < 1e-6}]
+}
+
+# SCHEDULE
+
+# A schedule is a list of windows {name code cycles}. A window named settle
+# is run but not measured. Windows follow each other without a gap, because
+# the trim selects act only in phase 2 and the pins change in phase 1.
+proc modulator_run::schedule_cycles {schedule} {
+    set total 0
+    foreach window $schedule {
+        incr total [lindex $window 2]
+    }
+    return $total
+}
+
+proc modulator_run::trim_sources {schedule vdd} {
+    variable period
+    variable trim_time
+    set pins {trim5 trim4 trim3 trim2 trim1 trim0}
+    set levels {}
+    set cycle 0
+    foreach window $schedule {
+        lassign $window name code cycles
+        set bits [measure::trim_bits $code]
+        for {set pin 0} {$pin < 6} {incr pin} {
+            set level [expr {[lindex $bits $pin] ? $vdd : 0}]
+            if {$cycle == 0} {
+                lappend points($pin) 0 $level
+            } elseif {$level != [lindex $levels $pin]} {
+                set edge [expr {$cycle * $period + $trim_time}]
+                lappend points($pin) [format %.6e $edge] [lindex $levels $pin] [format %.6e [expr {$edge + 2e-9}]] $level
+            }
+        }
+        set levels {}
+        foreach bit $bits {
+            lappend levels [expr {$bit ? $vdd : 0}]
+        }
+        incr cycle $cycles
+    }
+    set lines {}
+    for {set pin 0} {$pin < 6} {incr pin} {
+        set name [lindex $pins $pin]
+        lappend lines "v$name ${name}_source 0 pwl($points($pin))"
+        lappend lines "r$name ${name}_source $name 1k"
+    }
+    return [join $lines \n]
+}
+
+# DECK
+
+# The settings are a dict:
+#   circuit   modulator, or integrator for the first integrator alone with the loop's idle bit
+#             pattern (benches/include/integrator_stage.spice)
+#   max_step  largest time step of the transient
+#   reltol    optional, tightens the header's options for this deck
+#   save      optional, more vectors to keep
+#   extra     optional, more lines before .end
+proc modulator_run::deck {title point temp vdd vin schedule settings} {
+    variable root
+    variable period
+    variable x1_time
+    variable bit_time
+    foreach key {circuit max_step} {
+        if {![dict exists $settings $key]} {
+            error "the deck settings have no $key"
+        }
+    }
+    set circuit [dict get $settings circuit]
+    set step [dict get $settings max_step]
+    if {![measure::is_number $step] || !($step > 0)} {
+        error "largest time step '$step' is not a positive number"
+    }
+    set cycles [schedule_cycles $schedule]
+    set stop [expr {$cycles * $period + $x1_time + 10e-9}]
+    array set sampled {}
+
+    set lines [list "* $title" ".include \"[dict get $point header]\""]
+    if {[dict exists $settings reltol]} {
+        set reltol [dict get $settings reltol]
+        if {![measure::is_number $reltol] || !($reltol > 0)} {
+            error "reltol '$reltol' is not a positive number"
+        }
+        lappend lines ".option reltol=$reltol"
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd"
+    foreach file [dict get $point netlist] {
+        lappend lines ".include \"$file\""
+    }
+    lappend lines ".include \"[file join $root spice modulator.spice]\""
+    if {$circuit eq "integrator"} {
+        lappend lines ".include \"[file join $root benches include integrator_stage.spice]\""
+    }
+    lappend lines ""
+
+    lappend lines "* BENCH SOURCES" \
+        "vdd VDD 0 {vdd}" \
+        "vbs bench_supply 0 {vdd}" \
+        "vrs vref_source 0 0.6" \
+        "rrs vref_source vref 100" \
+        "ibs bench_supply ibias 10u" \
+        "rbs bench_supply ibias 10meg" \
+        "cbs bench_supply ibias 1p" \
+        "vp1 phi1_source 0 pulse(0 {vdd} 0 2n 2n 226n 500n)" \
+        "rp1 phi1_source phi1 100" \
+        "vp2 phi2_source 0 pulse(0 {vdd} 250n 2n 2n 226n 500n)" \
+        "rp2 phi2_source phi2 100" \
+        [format "vsp vinp_source 0 %.6g" [expr {0.3 + $vin / 2.0}]] \
+        "rip vinp_source vinp 1k" \
+        [format "vsn vinn_source 0 %.6g" [expr {0.3 - $vin / 2.0}]] \
+        "rin vinn_source vinn 1k" \
+        [trim_sources $schedule $vdd] ""
+
+    if {$circuit eq "integrator"} {
+        lappend lines "* FIRST INTEGRATOR, y ALTERNATING FROM 1 IN CYCLE 0" \
+            "vy bit 0 pulse(0 {vdd} 8n 2n 2n 498n 1u)" \
+            "xdut VDD 0 vinp vinn vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 dout bit integrator_stage"
+    } elseif {$circuit eq "modulator"} {
+        lappend lines "* MODULATOR" \
+            "xdut VDD 0 vinp vinn vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 dout modulator"
+    } else {
+        error "unknown circuit '$circuit'"
+    }
+    # Each CMFB starts near its balance (cmctrl at the vbn bias), and the settle window takes up the rest.
+    # x1 of the first integrator alone starts at +0.15 V, half a DAC step, so that the alternating
+    # bit holds it about zero as the modulator's loop does.
+    set x1 [expr {$circuit eq "integrator" ? 0.075 : 0}]
+    lappend lines "cdout dout 0 20f" \
+        ".ic v(xdut.x1p)={vdd/2+$x1} v(xdut.x1n)={vdd/2-$x1} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}"
+    foreach stage {xi1 xi2} {
+        lappend lines ".ic v(xdut.$stage.cmc)=0.64 v(xdut.$stage.xcmfb.topp)=0.64 v(xdut.$stage.xcmfb.topn)=0.64" \
+            ".ic v(xdut.$stage.xcmfb.botp)={vdd/2} v(xdut.$stage.xcmfb.botn)={vdd/2}"
+    }
+    lappend lines ""
+
+    set saves [list v(VDD) v(xdut.x1p) v(xdut.x1n) v(xdut.y) v(xdut.vref_i)]
+    if {[dict exists $settings save]} {
+        lappend saves {*}[dict get $settings save]
+    }
+    lappend lines "* SAMPLES" \
+        ".save [join $saves]" \
+        [format ".tran 1n %.6e 0 %.6g" $stop $step] \
+        [format ".meas tran vdd_pin avg v(VDD) from=%.6e to=%.6e" [expr {$stop - $period}] $stop]
+    set cycle 0
+    set index 0
+    foreach window $schedule {
+        lassign $window name code count
+        if {$name ne "settle"} {
+            set start [expr {$cycle * $period + $x1_time}]
+            lappend lines [format ".meas tran vref_w%d avg v(xdut.vref_i) from=%.6e to=%.6e" \
+                               $index $start [expr {$start + $count * $period}]]
+            for {set k $cycle} {$k <= $cycle + $count} {incr k} {
+                if {[info exists sampled($k)]} {
+                    continue
+                }
+                set sampled($k) 1
+                set time [expr {$k * $period + $x1_time}]
+                lappend lines [format ".meas tran x1p_%d find v(xdut.x1p) at=%.6e" $k $time]
+                lappend lines [format ".meas tran x1n_%d find v(xdut.x1n) at=%.6e" $k $time]
+            }
+            for {set k $cycle} {$k < $cycle + $count} {incr k} {
+                lappend lines [format ".meas tran y_%d find v(xdut.y) at=%.6e" $k [expr {$k * $period + $bit_time}]]
+            }
+        }
+        incr index
+        incr cycle $count
+    }
+    if {[dict exists $settings extra]} {
+        lappend lines {*}[dict get $settings extra]
+    }
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# RUNNING NGSPICE
+
+# The run fails on any ngspice error, on a missing measure, and when the
+# analysis ran at another temperature or supply than asked.
+proc modulator_run::simulate {point name title temp vdd vin schedule settings} {
+    variable cycles_run
+    variable seconds_run
+    set folder [dict get $point folder]
+    set deck_file [file join $folder $name.sp]
+    set log_file [file join $folder $name.log]
+    set error_file [file join $folder $name.err]
+    set channel [open $deck_file w]
+    puts -nonewline $channel [deck $title $point $temp $vdd $vin $schedule $settings]
+    close $channel
+
+    # one thread a run, as the sign-off runs several benches side by side
+    set ::env(OMP_NUM_THREADS) 1
+    set started [clock milliseconds]
+    if {[catch {exec ngspice -b $deck_file > $log_file 2> $error_file} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "ngspice exited with status [lindex $code 2] in $name, see $log_file"
+        }
+        error "ngspice did not run for $name: $message"
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set text "[measure::read_text $log_file]\n[measure::read_text $error_file]"
+    set errors [measure::log_errors $text]
+    if {[llength $errors]} {
+        error "ngspice reported in $name: [lindex $errors 0]"
+    }
+    set temperatures [measure::log_temperatures $text]
+    if {[llength $temperatures] != 1 || abs([lindex $temperatures 0] - $temp) > 0.01} {
+        error "$name ran at '$temperatures' C, not at $temp C"
+    }
+
+    set supply [dict get [measure::log_values $text vdd_pin] vdd_pin]
+    if {abs($supply - $vdd) > 1e-3} {
+        error "$name ran at a supply of $supply V, not at $vdd V"
+    }
+
+    set cycles [schedule_cycles $schedule]
+    incr cycles_run $cycles
+    set seconds_run [expr {$seconds_run + $seconds}]
+    puts stderr [format "note: %s ran %d cycles in %.1f s" $name $cycles $seconds]
+    return $text
+}
+
+# Fits the measured windows of a finished run together (one B and one leak, an A for
+# each window), and returns a dict per window name with its code, offset and fit.
+proc modulator_run::fit_windows {text schedule vdd} {
+    set names {}
+    set windows {}
+    set cycle 0
+    set index 0
+    foreach window $schedule {
+        lassign $window name code count
+        if {$name ne "settle"} {
+            set measures [list vref_w$index]
+            for {set k $cycle} {$k <= $cycle + $count} {incr k} {
+                lappend measures x1p_$k x1n_$k
+            }
+            for {set k $cycle} {$k < $cycle + $count} {incr k} {
+                lappend measures y_$k
+            }
+            set values [measure::log_values $text $measures]
+            set samples {}
+            for {set k $cycle} {$k <= $cycle + $count} {incr k} {
+                lappend samples [expr {[dict get $values x1p_$k] - [dict get $values x1n_$k]}]
+            }
+            set levels {}
+            for {set k $cycle} {$k < $cycle + $count} {incr k} {
+                lappend levels [dict get $values y_$k]
+            }
+            set reference [dict get $values vref_w$index]
+            lappend names [list $name $code $reference]
+            lappend windows [list $samples [measure::bits_from_levels $levels $vdd] $reference]
+        }
+        incr index
+        incr cycle $count
+    }
+    set results {}
+    foreach entry $names fit [measure::offset_fit_windows $windows] {
+        lassign $entry name code reference
+        dict set fit code $code
+        dict set fit reference $reference
+        dict set results $name $fit
+    }
+    return $results
+}
+
+# FIGURES
+
+# Figures and remarks are held until the bench has finished, so that a run
+# that fails part way prints none of them.
+proc modulator_run::figure {name value {format %.6g}} {
+    variable figures
+    lappend figures "$name = [format $format $value]"
+}
+
+proc modulator_run::remark {text} {
+    variable figures
+    lappend figures $text
+}
+
+proc modulator_run::report {} {
+    variable figures
+    variable cycles_run
+    variable seconds_run
+    figure cycles_run $cycles_run %d
+    figure ngspice_s $seconds_run %.1f
+    foreach line $figures {
+        puts $line
+    }
+}
+
+# TRIM RUN AT 27 C AND 1.8 V
+
+# A trim schedule starts with a settle window at code 0 and holds a window
+# named code0 and windows named by their codes. With every bit alone it
+# gives the bit weights too, and with code 0 and +-31 only the step and ranges.
+proc modulator_run::trim_schedule {settle_cycles window_cycles code_cycles codes} {
+    set schedule [list [list settle 0 $settle_cycles] [list code0 0 $window_cycles]]
+    foreach code $codes {
+        lappend schedule [list code$code $code $code_cycles]
+    }
+    return $schedule
+}
+
+# The step is a line through every window's offset against its code, the
+# nominal step is the pin reference over 32 and over the 48 units of Cs1,
+# and the weights are given for the bits that have a window of their own.
+proc modulator_run::trim_figures {fits} {
+    foreach name {code0 code31 code-31} {
+        if {![dict exists $fits $name]} {
+            error "the trim run has no window $name"
+        }
+    }
+    set codes {}
+    set offsets {}
+    set residual 0
+    dict for {name fit} $fits {
+        lappend codes [dict get $fit code]
+        lappend offsets [dict get $fit offset]
+        set residual [expr {max($residual, [dict get $fit input_residual])}]
+    }
+    set offset0 [dict get $fits code0 offset]
+    set step [measure::slope $codes $offsets]
+    set weights {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set name code[expr {1 << $bit}]
+        if {[dict exists $fits $name]} {
+            lappend weights [expr {([dict get $fits $name offset] - $offset0) / $step}]
+        }
+    }
+    if {[llength $weights] != 0 && [llength $weights] != 5} {
+        error "the trim run has windows for [llength $weights] of the 5 bits"
+    }
+    return [dict create offset0 $offset0 step $step nominal [expr {[dict get $fits code0 reference] / 1536.0}] \
+                weights $weights residual $residual \
+                range_pos [expr {[dict get $fits code31 offset] - $offset0}] \
+                range_neg [expr {$offset0 - [dict get $fits code-31 offset]}] \
+                code [measure::nearest_code $offset0 $step]]
+}
+
+proc modulator_run::trim_reasons {trim} {
+    set reasons {}
+    set bit 0
+    foreach weight [dict get $trim weights] {
+        if {abs($weight - (1 << $bit)) > 0.03 * (1 << $bit)} {
+            lappend reasons [format "bit %d weighs %.3f steps, not %d within 3%%" $bit $weight [expr {1 << $bit}]]
+        }
+        incr bit
+    }
+    set step [dict get $trim step]
+    set nominal [dict get $trim nominal]
+    if {abs($step - $nominal) > 0.02 * $nominal} {
+        lappend reasons [format "the step is %.4f mV, not %.4f mV within 2%%" [expr {$step * 1e3}] [expr {$nominal * 1e3}]]
+    }
+    foreach side {positive negative} key {range_pos range_neg} {
+        if {[dict get $trim $key] < 12e-3} {
+            lappend reasons [format "the %s range is %.2f mV, less than 12 mV" $side [expr {[dict get $trim $key] * 1e3}]]
+        }
+    }
+    return $reasons
+}
