@@ -13,9 +13,12 @@ xsrc vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 bench_sources
 * within 1 mV of VCMO. Cycle 6 takes x1 to -0.3 V (y = 1), cycle 7 steps it up by a full 0.6 V
 * (vin +0.6 V, y = 0) and cycle 8 down by 0.6 V (vin -0.6 V, y = 1). Inputs change in phase 2,
 * while they are not sampled, and y just after phi1 rises, as the comparator's latch does.
-.param tstep=3.3u
-vsp vips 0 pwl(0 0.3 {tstep} 0.3 {tstep + 2n} 0.6 {tstep + 500n} 0.6 {tstep + 502n} 0   {tstep + 1.3u} 0)
-vsn vins 0 pwl(0 0.3 {tstep} 0.3 {tstep + 2n} 0   {tstep + 500n} 0   {tstep + 502n} 0.6 {tstep + 1.3u} 0.6)
+* vincm is the input common mode, 0.3 V but for the crossings.
+.param tstep=3.3u vincm=0.3
+vsp vips 0 pwl(0 {vincm} {tstep} {vincm} {tstep + 2n} {vincm + 0.3} {tstep + 500n} {vincm + 0.3}
++ {tstep + 502n} {vincm - 0.3} {tstep + 1.3u} {vincm - 0.3})
+vsn vins 0 pwl(0 {vincm} {tstep} {vincm} {tstep + 2n} {vincm - 0.3} {tstep + 500n} {vincm - 0.3}
++ {tstep + 502n} {vincm + 0.3} {tstep + 1.3u} {vincm + 0.3})
 rip vips vinp 1k
 rin vins vinn 1k
 

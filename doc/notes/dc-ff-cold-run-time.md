@@ -10,6 +10,6 @@ The dc bench at ff_cold did not finish within the sign-off's 30 minutes for one 
 | first integrator and integrator 2 without the comparator, 10 ns | 19 s | 4.6 |
 | modulator at tt, 10 ns | 13 s | about 4 |
 
-The gear method, rshunt and a larger gmin changed nothing, nor did shorting the input. The extra iterations come with the StrongARM comparator at -40 C and 1.98 V; we have not found which of its nodes holds Newton back.
+The gear method, rshunt and a larger gmin changed nothing, nor did shorting the input.
 
-The dc bench now has a time-out of 50 minutes. Its run 2 at ff_cold takes 31 to 35 minutes, the longest single run of the sign-off. Finding the comparator's convergence problem stays open. At the speed of tt this run would take about 8 minutes.
+We first laid the extra iterations on the StrongARM. That was wrong. The cause is the kit's fast nfet card (ff and sf), whose velocity-saturation terms hold Newton back at -40 C in every switching nfet. Four plain inverters need 10.7 Newton iterations a time point at ff, -40 C against 3.6 at tt, and the modulator with y driven from a source instead of the comparator still took 38452 iterations over 8 cycles against 41374 with it. Nothing in the options removes it. The run time at ff_cold is cut by simulating fewer switching devices (one wider transmission gate a switch function instead of parallel copies, and a leaner phase generator), and the dc bench keeps a time-out that covers its longest run.
