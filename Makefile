@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORES ?= $(shell getconf _NPROCESSORS_ONLN)   # nproc would follow the OMP_NUM_THREADS above and give 1
 
-.PHONY: all deps schematics netlists run test check-scripts signoff clean
+.PHONY: all deps schematics netlists layout run test check-scripts signoff clean
 
 all: netlists
 
@@ -48,6 +48,20 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@# xschem appends the subcircuits that a cell places (trim_array's switches), which are cells
 	@# of their own: keep the first .subckt only, so that each is defined once
 	@awk '/^\.ends/ && !done { print; done = 1; next } !done' $@ > $@.tmp && mv $@.tmp $@
+
+# LAYOUT
+
+# The first integrator, drawn by its Magic script. The GDS stays in build/ and is never
+# committed; the picture in doc/ is made from it on request.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/integrator1.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator1.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/integrator1.gds || { tail -20 build/layout/magic.log; echo "Magic wrote no layout"; exit 1; }
+
+doc/integrator1_layout.png: layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/integrator1.gds $@
 
 # MAIN JOB AND TESTS
 
