@@ -1,0 +1,40 @@
+# Integration method for the StrongARM
+
+The StrongARM regenerates within one time step. With ngspice's default trapezoidal method and a relative tolerance of 1e-3, Newton can settle on the wrong side of a small input, and it does so more readily after a run of decisions of one sign. The integration settings of the whole sign-off are chosen by the comparator bench.
+
+## Comparator bench
+
+The bench clocks the StrongARM alone with p1's 0.4 ns edge through 100 Ohm at 2 MHz. Each input comes through OTA2's 5 kOhm and carries integrator 2's 0.47 pF MIM load and 30 fF of wiring, and y carries the phase generator's 10 fF. The largest time step is 10 ns, as in the dc bench. It prints:
+
+| figure | how it is taken |
+|---|---|
+| wrong_decisions | decisions against the input's sign, for +-1 mV right after +-600 mV and +-600 mV right after +-1 mV in all four pairs of signs, ten decisions at each common mode of 0.7, 0.9 and 1.1 V |
+| offset_mv | mean of the thresholds of a rising and a falling ramp at 0.9 V, 1 mV a decision over +-30 mV, each threshold halfway between the last decision of one sign and the first of the other |
+| hysteresis_mv | rising threshold less falling threshold |
+| kickback_mv | largest excursion of x2's difference within 20 ns of a decision, from its value 1 ns before |
+
+A ramp that starts on the wrong side of the threshold, or never crosses it, leaves offset_mv and hysteresis_mv without a value.
+
+## Results
+
+Nominal die, schematic, each deck run by hand with the sign-off's start-up file and header and only the `.option` line changed. Each cell gives wrong_decisions and hysteresis_mv. "none" is a ramp that started past the threshold, so the threshold lay beyond 30 mV.
+
+| setting | tt | ss_hot | ss_cold | ff_cold | user seconds (tt, ss_hot, ss_cold, ff_cold) |
+|---|---|---|---|---|---|
+| trapezoidal, default tolerances | 10, none | 14, none | 9, none | 0, -55 | 2.35, 2.47, 2.82, 2.55 |
+| gear | 6, -55 | 0, -55 | 10, -6 | 4, -17 | 2.60, 2.44, 2.62, 2.89 |
+| gear, trtol 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 3.41, 3.64, 3.50, 3.38 |
+| trapezoidal, trtol 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 3.87, 3.18, 3.42, 3.10 |
+| gear, reltol 1e-4 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 4.59, 3.90, 3.95, 3.79 |
+
+A hysteresis of 1 mV is one ramp step, the resolution. With gear alone the threshold moves up to 27 mV against the last decisions, and at tt, ss_cold and ff_cold a 1 mV input after a 600 mV input is still decided wrong. A largest step of 2 ns or 1 ns still left 6 to 11 of the first 30 decisions wrong at tt and 9 to 10 at ss_cold under either method, at 2 to 4 times the cost.
+
+The offset is 0 at every corner once the decisions are right (the schematic is symmetric). With mismatch at tt (8 samples, gear with trtol 1) it lies between -3.5 and 13.5 mV and the hysteresis between 0 and 1 mV. Under gear alone the same dice give -12.5 to 11.5 mV with hysteresis of -55 to -28 mV. The kickback is 9.0 to 12.8 mV at every setting that decides right, largest at ff_cold.
+
+## Cost
+
+The bench makes 150 decisions, so one decision costs 16 to 19 ms under the default or gear and 23 to 24 ms under gear with trtol 1 (times from two runs side by side on one machine, so within about 10%). In the modulator the extra cost is larger: 10 cycles at tt took 16.7 s under the default, 23.9 s under gear and 32.6 s with trtol 1 on the first circuit.
+
+## Setting
+
+Gear alone does not give zero wrong decisions. Either method with trtol 1 does, at every corner, for about a third more time a decision than gear alone. The sign-off configuration sets method=gear without trtol, so comparator_wrong_decisions is missed at tt, ss_cold and ff_cold and comparator_hysteresis at every corner until trtol 1 is added.
