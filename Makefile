@@ -60,7 +60,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator1.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/integrator1.gds || { tail -20 build/layout/magic.log; echo "Magic wrote no layout"; exit 1; }
 
-doc/integrator1_layout.png: layout/plot_layout.py
+doc/integrator1_layout.png: build/layout/integrator1.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/integrator1.gds $@
 
 # MAIN JOB AND TESTS

@@ -161,14 +161,24 @@ proc bus_layer {net} {
     return m5
 }
 
+# Buses of the top channel reach only their own side's half-columns, to keep the summing and
+# output nets short; the bottom channel has each side's units across the array.
+proc bus_extent {channel net} {
+    global channel_left channel_right
+    if {$channel eq "bottom"} {return [list $channel_left $channel_right]}
+    if {[string index $net end] eq "p"} {return [list $channel_left [expr {[column_x 22] + 3.0}]]}
+    return [list [expr {[column_x 23] - 4.5}] $channel_right]
+}
 foreach channel {top bottom} {
     foreach net $bottom_buses {
         set y [bus_y $channel $net]
-        rect m3 $channel_left [expr {$y - 0.3}] $channel_right [expr {$y + 0.3}]
+        lassign [bus_extent $channel $net] left right
+        rect m3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
     }
     foreach net $top_buses {
         set y [bus_y $channel $net]
-        rect m5 $channel_left [expr {$y - 0.9}] $channel_right [expr {$y + 0.9}]
+        lassign [bus_extent $channel $net] left right
+        rect m5 $left [expr {$y - 0.9}] $right [expr {$y + 0.9}]
     }
 }
 
@@ -455,10 +465,11 @@ foreach net $controls {
 array set spine_points {}
 set row_right_end 0.0
 
-proc mos_row {name type w l nf x0 y units nets body} {
-    global spine_points row_right_end
+proc mos_row {name type w l nf y units nets body} {
+    global spine_points row_right_end rows_right
     set pitch [finger_pitch $l]
     set unit_pitch [expr {$nf * $pitch + 1.0}]
+    set x0 [expr {$rows_right - 0.8 - $nf / 2.0 * $pitch - ([llength $units] - 1) * $unit_pitch}]
     set cell [device $type w $w l $l nf $nf guard 0]
     set gate_reach [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
 
@@ -544,8 +555,9 @@ proc pattern {group repeats} {
     return $units
 }
 
-# rows are stacked downwards from the bottom channel; each call returns the device centre line
-set ota_left 4.0
+# Rows are stacked downwards from the bottom channel and aligned on their right ends, next to
+# the spines; each call returns the device centre line.
+set rows_right 213.0
 set cursor [expr {[bus_y bottom ttn] - 4.0}]
 proc next_row {w strip_tracks gate_tracks} {
     global cursor
@@ -556,36 +568,36 @@ proc next_row {w strip_tracks gate_tracks} {
 
 # input pair (body on the tail), one finger a unit, ABBA with dummies
 set y [next_row 10 3 3]
-mos_row pair sky130_fd_pr__pfet_01v8_lvt 10 1 1 [expr {$ota_left + 2.0}] $y \
+mos_row pair sky130_fd_pr__pfet_01v8_lvt 10 1 1 $y \
     [list D {*}[pattern {A B B A} 5] D] \
     {A {foldn sn tail} B {foldp sp tail} D {tail tail tail}} tail
 set cursor [expr {$cursor - 2.0}]
 
 # tail and PMOS sources on vbp, the sources' halves either side of the tail
 set y [next_row 22.5 4 2]
-mos_row psource sky130_fd_pr__pfet_01v8 22.5 3 2 $ota_left $y \
+mos_row psource sky130_fd_pr__pfet_01v8 22.5 3 2 $y \
     [list D {*}[pattern {A B B A} 2] {*}[pattern T 10] {*}[pattern {A B B A} 2] D] \
     {A {topp vbp VDD} B {topn vbp VDD} T {tail vbp VDD} D {VDD VDD VDD}} VDD
 
 # PMOS cascodes
 set y [next_row 22.5 5 2]
-mos_row pcascode sky130_fd_pr__pfet_01v8 22.5 1.5 2 $ota_left $y \
+mos_row pcascode sky130_fd_pr__pfet_01v8 22.5 1.5 2 $y \
     [list D {*}[pattern {A B B A} 4] D] \
     {A {x1p vbpc topp} B {x1n vbpc topn} D {VDD VDD VDD}} VDD
 
 # NMOS cascodes
 set y [next_row 9 5 2]
-mos_row ncascode sky130_fd_pr__nfet_01v8 9 1.5 2 $ota_left $y \
+mos_row ncascode sky130_fd_pr__nfet_01v8 9 1.5 2 $y \
     [list D {*}[pattern {A B B A} 4] D] \
     {A {x1p vbnc foldp} B {x1n vbnc foldn} D {VSS VSS VSS}} VSS
 
 # folding sinks: common-mode control and fixed bias
 set y [next_row 11.25 3 2]
-mos_row csink sky130_fd_pr__nfet_01v8 11.25 3 2 $ota_left $y \
+mos_row csink sky130_fd_pr__nfet_01v8 11.25 3 2 $y \
     [list D {*}[pattern {A B B A} 5] D] \
     {A {foldp cmc VSS} B {foldn cmc VSS} D {VSS VSS VSS}} VSS
 set y [next_row 11.25 3 2]
-mos_row fsink sky130_fd_pr__nfet_01v8 11.25 3 1 $ota_left $y \
+mos_row fsink sky130_fd_pr__nfet_01v8 11.25 3 1 $y \
     [list D {*}[pattern {A B B A} 3] D] \
     {A {foldp vbn VSS} B {foldn vbn VSS} D {VSS VSS VSS}} VSS
 
@@ -596,21 +608,24 @@ set cmfb_nets {
     1n {cmbn p1 VCMO} 2n {cmtn p1 vbn} 3n {cmbn p2 x1n} 4n {cmtn p2 cmc}}
 set cmfb_units {1p 2p 3p 4p 4n 3n 2n 1n}
 set y [next_row 0.42 9 2]
-mos_row cmfbn sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 [expr {$ota_left + 2.0}] $y $cmfb_units $cmfb_nets VSS
+mos_row cmfbn sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 $y $cmfb_units $cmfb_nets VSS
 set cmfb_nets {
     1p {VCMO p1b cmbp} 2p {vbn p1b cmtp} 3p {x1p p2b cmbp} 4p {cmc p2b cmtp}
     1n {VCMO p1b cmbn} 2n {vbn p1b cmtn} 3n {x1n p2b cmbn} 4n {cmc p2b cmtn}}
 set y [next_row 0.42 9 2]
-mos_row cmfbp sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 [expr {$ota_left + 2.0}] $y $cmfb_units $cmfb_nets VDD
+mos_row cmfbp sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 $y $cmfb_units $cmfb_nets VDD
 
 # CAPACITOR ROW
 
 # CMFB capacitors and the explicit output loads, each the kit's PCell: top plates go up on
 # metal4 to metal5 tracks above the row, bottom plates (through the PCell's own via) down on
 # metal4 to metal3 tracks below it.
-proc cap_row {x0 caps} {
-    global cursor spine_points row_right_end
+proc cap_row {caps} {
+    global cursor spine_points row_right_end rows_right
     set half 15.2
+    set width 0.0
+    foreach cap $caps {set width [expr {$width + [lindex $cap 0] + 1.86 + 1.6}]}
+    set x0 [expr {$rows_right - $width + 1.6}]
     set top_nets {}
     set bottom_nets {}
     foreach cap $caps {
@@ -656,7 +671,7 @@ foreach cap {{7.75 cmtp cmbp} {7.75 cmtp cmbp} {7.75 cmtp cmbp}
         {7.75 cmtn cmbn} {7.75 cmtn cmbn} {7.75 cmtn cmbn}} {
     lappend caps $cap
 }
-cap_row $ota_left $caps
+cap_row $caps
 set bottom_edge $cursor
 
 # SPINES
@@ -669,14 +684,22 @@ set spine_x [dict create]
 foreach net $left_spines k {0 1 2 3 4 5} {
     dict set spine_x $net [expr {$channel_left - 2.0 - 2.0 * $k}]
 }
-set external {sn 276.0 sp 277.9 x1p 279.5 x1n 280.7}
+# the four that rise into the bottom channel sit between the exits of columns 34 to 36
+set external [dict create sn [expr {[column_x 35] - 0.8}] sp [expr {[column_x 35] + 1.0}] \
+    x1p [expr {[column_x 36] - 0.8}] x1n [expr {[column_x 36] + 0.8}]]
 dict for {net x} $external {dict set spine_x $net $x}
-set next_spine [expr {$row_right_end + 2.0}]
+set candidate [expr {$row_right_end + 1.2}]
 foreach net [lsort [array names spine_points]] {
-    if {![dict exists $spine_x $net]} {
-        dict set spine_x $net $next_spine
-        set next_spine [expr {$next_spine + 1.6}]
+    if {[dict exists $spine_x $net]} continue
+    while 1 {
+        set clear 1
+        dict for {other x} $spine_x {
+            if {abs($x - $candidate) < 1.6} {set clear 0}
+        }
+        if {$clear} break
+        set candidate [expr {$candidate + 0.4}]
     }
+    dict set spine_x $net $candidate
 }
 
 lappend spine_points(VSS) [list rail $vss_rail $row_left $row_right]

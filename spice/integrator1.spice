@@ -65,15 +65,6 @@ xtrim sp sn TRIMP TRIMN VREFMID p1 p1b p2 p2b
 xclp x1p VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.82 pF
 xcln x1n VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire loads (estimates until the layout exists)
-cwsp sp VSS 60f     $ summing node across the Cs1, Ci1 and trim arrays
-cwsn sn VSS 60f
-cwtp tsp VSS 15f
-cwtn tsn VSS 15f
-cwbp bsp VSS 35f    $ 48 met3 bottom plates and the input wiring
-cwbn bsn VSS 35f
-cwop x1p VSS 60f    $ 96 bottom plates of Ci1 and the route to integrator 2
-cwon x1n VSS 60f
 .ends int1_network
 
 * FIRST INTEGRATOR
