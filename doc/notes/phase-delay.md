@@ -24,4 +24,13 @@ The phase_gen bench drives the cell from the bench's phi1 and phi2 (2 ns edges t
 | ss_cold | 6.42, 6.02, 6.05, 5.83 | 15.3 | 15.7 | 0.48 |
 | ff_cold | 3.96, 3.69, 3.85, 3.61 | 17.9 | 18.0 | 0.31 |
 
-The delays hold 0.6 ns above 3 ns at ff_cold and 1.3 ns below 8 ns at ss_hot. The settle bench of the same tree, run once with each phase generator, gives settle_ns 110.7 ns against 127.2 ns at tt and 153.7 ns against 179.8 ns at ss_hot.
+The delays hold 0.6 ns above 3 ns at ff_cold and 1.3 ns below 8 ns at ss_hot.
+
+The settle bench was run once with each phase generator (settle, signoff sim, one corner a run). The two runs of a row differ only in the phase generator. The schematic rows were made with an earlier version of the settle bench, and the extracted rows with the first integrator's extracted layout and the current bench.
+
+| first integrator | corner | settle_ns, old phases | settle_ns, new phases | cm_settle_ns, old | cm_settle_ns, new |
+|---|---|---|---|---|---|
+| schematic | tt | 127.2 | 110.7 | 56.3 | 11.5 |
+| schematic | ss_hot | 179.8 | 153.7 | 157.4 | 122.6 |
+| extracted | tt | 156.2 | 141.1 | 121.9 | 91.4 |
+| extracted | ss_hot | 205.5 | 185.6 | 189.3 | 147.7 |
