@@ -566,32 +566,33 @@ proc next_row {w strip_tracks gate_tracks} {
     return $y
 }
 
-# input pair (body on the tail), one finger a unit, ABBA with dummies
+# input pair (body on the tail), ABBA with dummies: 10 units of 10/1 a side for M1 and M2
 set y [next_row 10 3 3]
 mos_row pair sky130_fd_pr__pfet_01v8_lvt 10 1 1 $y \
     [list D {*}[pattern {A B B A} 5] D] \
     {A {foldn sn tail} B {foldp sp tail} D {tail tail tail}} tail
 set cursor [expr {$cursor - 2.0}]
 
-# tail and PMOS sources on vbp, the sources' halves either side of the tail
+# tail and PMOS sources on vbp, the sources' halves either side of the tail: units of 2 x 22.5/3,
+# 10 for MT and 8 a side for MPP and MPN
 set y [next_row 22.5 4 2]
 mos_row psource sky130_fd_pr__pfet_01v8 22.5 3 2 $y \
     [list D {*}[pattern {A B B A} 2] {*}[pattern T 10] {*}[pattern {A B B A} 2] D] \
     {A {topp vbp VDD} B {topn vbp VDD} T {tail vbp VDD} D {VDD VDD VDD}} VDD
 
-# PMOS cascodes
+# PMOS cascodes: 8 units of 2 x 22.5/1.5 a side
 set y [next_row 22.5 5 2]
 mos_row pcascode sky130_fd_pr__pfet_01v8 22.5 1.5 2 $y \
     [list D {*}[pattern {A B B A} 4] D] \
     {A {x1p vbpc topp} B {x1n vbpc topn} D {VDD VDD VDD}} VDD
 
-# NMOS cascodes
+# NMOS cascodes: 8 units of 2 x 9/1.5 a side
 set y [next_row 9 5 2]
 mos_row ncascode sky130_fd_pr__nfet_01v8 9 1.5 2 $y \
     [list D {*}[pattern {A B B A} 4] D] \
     {A {x1p vbnc foldp} B {x1n vbnc foldn} D {VSS VSS VSS}} VSS
 
-# folding sinks: common-mode control and fixed bias
+# folding sinks: 10 units of 2 x 11.25/3 a side on cmctrl, 6 units of 11.25/3 a side on vbn
 set y [next_row 11.25 3 2]
 mos_row csink sky130_fd_pr__nfet_01v8 11.25 3 2 $y \
     [list D {*}[pattern {A B B A} 5] D] \
@@ -677,8 +678,7 @@ set bottom_edge $cursor
 # SPINES
 
 # Supplies and the CMFB phases come down the left side from the switch row; every other net
-# has a spine to the right of the rows. The inputs and outputs are placed beyond the last
-# array column, where they can rise into the bottom channel clear of the half-column exits.
+# has a spine to the right of the rows.
 set left_spines {VSS VDD p1 p1b p2 p2b}
 set spine_x [dict create]
 foreach net $left_spines k {0 1 2 3 4 5} {
