@@ -3,10 +3,12 @@ source [file join [file dirname [file normalize [info script]]] offset_bench.tcl
 
 namespace eval dc_run {
     variable input 0.3
-    variable settle_cycles 30
+    variable settle_cycles 8               ;# start states near the loop's, and the ladder taps settled
     variable average_cycles 256
     variable threshold 5e-3                ;# |x2| above which a decision must follow its sign
-    variable settings {circuit modulator max_step 10e-9 save {v(xdut.x2p) v(xdut.x2n) v(xdut.p1)}}
+    # At the default reltol of 1e-3 the comparator decided once against x2 at +295 mV in 286
+    # cycles at tt, and at 3e-4 never in the same 80 cycles.
+    variable settings {circuit modulator max_step 10e-9 reltol 3e-4 save {v(xdut.x2p) v(xdut.x2n) v(xdut.p1)}}
 }
 
 # The whole run is one unmeasured window at the trim code. These lines sample
@@ -18,7 +20,10 @@ proc dc_run::sample_lines {first count vdd} {
     set lines [list [format ".meas tran vref_dc avg v(xdut.vref_i) from=%.6e to=%.6e" $start [expr {$start + $count * $period}]]]
     for {set k 0} {$k < $first + $count} {incr k} {
         set edge [expr {max(0, $k * $period - 100e-9)}]
-        lappend lines [format ".meas tran x2_%d find v(xdut.x2p,xdut.x2n) when v(xdut.p1)=%.4g rise=1 td=%.6e" $k [expr {$vdd / 2.0}] $edge]
+        foreach side {p n} {
+            lappend lines [format ".meas tran x2%s_%d find v(xdut.x2%s) when v(xdut.p1)=%.4g rise=1 td=%.6e" \
+                               $side $k $side [expr {$vdd / 2.0}] $edge]
+        }
         lappend lines [format ".meas tran y_%d find v(xdut.y) at=%.6e" $k [expr {$k * $period + $::modulator_run::bit_time}]]
     }
     return $lines
@@ -47,14 +52,14 @@ proc dc_run::main {} {
 
     set names [list vref_dc]
     for {set k 0} {$k < $total} {incr k} {
-        lappend names x2_$k y_$k
+        lappend names x2p_$k x2n_$k y_$k
     }
     set values [measure::log_values $text $names]
     set levels {}
     set states {}
     for {set k 0} {$k < $total} {incr k} {
         lappend levels [dict get $values y_$k]
-        lappend states [dict get $values x2_$k]
+        lappend states [expr {[dict get $values x2p_$k] - [dict get $values x2n_$k]}]
     }
     set bits [measure::bits_from_levels $levels $vdd]
     set mean [measure::triangular_mean [lrange $bits $settle_cycles end]]

@@ -350,13 +350,21 @@ proc modulator_run::report {} {
 
 # TRIM RUN AT 27 C AND 1.8 V
 
-# A trim schedule starts with a settle window at code 0 and holds a window
-# named code0 and windows named by their codes. With every bit alone it
-# gives the bit weights too, and with code 0 and +-31 only the step and ranges.
-proc modulator_run::trim_schedule {settle_cycles window_cycles code_cycles codes} {
-    set schedule [list [list settle 0 $settle_cycles] [list code0 0 $window_cycles]]
-    foreach code $codes {
-        lappend schedule [list code$code $code $code_cycles]
+# A trim schedule starts with a settle window at code 0, then holds windows
+# {code cycles} named by their codes, the first at code 0 and each later one
+# after a settle window at its code. With every bit alone it gives the bit
+# weights too, and with code 0 and +-31 only the step and ranges.
+proc modulator_run::trim_schedule {settle_cycles change_cycles windows} {
+    if {[lindex $windows 0 0] != 0} {
+        error "a trim schedule starts with its code-0 window"
+    }
+    set schedule [list [list settle 0 $settle_cycles]]
+    foreach window $windows {
+        lassign $window code cycles
+        if {$code != 0 && $change_cycles > 0} {
+            lappend schedule [list settle $code $change_cycles]
+        }
+        lappend schedule [list code$code $code $cycles]
     }
     return $schedule
 }

@@ -2,15 +2,20 @@
 source [file join [file dirname [file normalize [info script]]] modulator_run.tcl]
 
 namespace eval offset_run {
-    variable full_settle_cycles 8          ;# x1 steps repeat to 1 uV from the ninth cycle on
+    variable full_settle_cycles 8          ;# the fit residual falls until the ninth cycle
     variable short_settle_cycles 4
-    variable window_cycles 3               ;# code 0, each bit alone and +-31
+    variable change_cycles 1               ;# after each code change
     variable trimmed_settle_cycles 4
     variable trimmed_cycles 20             ;# the trimmed offset row's window
 
-    # One x1 step repeats to about 1 uV rms at the input at a reltol of 5e-4 and a largest step
-    # of 10 ns, against 25 uV rms with steps 100 uV off at the default 1e-3.
-    variable settings {circuit integrator max_step 10e-9 reltol 5e-4}
+    # Windows {code cycles}. One x1 step repeats to 4 to 8 uV rms at the input, so bit 0, which
+    # must weigh within 12 uV of a step, and code 0 get 8 steps and the rest 3.
+    variable full_windows {{0 8} {1 8} {2 3} {4 3} {8 3} {16 3} {31 3} {-31 3}}
+    variable short_windows {{0 3} {31 3} {-31 3}}
+
+    # At a reltol of 1e-4 and a largest step of 10 ns, against 25 uV rms with steps 100 uV off at
+    # the default 1e-3. The step after a code change is off by 10 to 50 uV and is not measured.
+    variable settings {circuit integrator max_step 10e-9 reltol 1e-4}
 }
 
 # RUN 1: TRIM AT 27 C AND 1.8 V
@@ -21,11 +26,13 @@ namespace eval offset_run {
 proc offset_run::schedule {full} {
     variable full_settle_cycles
     variable short_settle_cycles
-    variable window_cycles
+    variable change_cycles
+    variable full_windows
+    variable short_windows
     if {$full} {
-        return [modulator_run::trim_schedule $full_settle_cycles $window_cycles $window_cycles {1 2 4 8 16 31 -31}]
+        return [modulator_run::trim_schedule $full_settle_cycles $change_cycles $full_windows]
     }
-    return [modulator_run::trim_schedule $short_settle_cycles $window_cycles $window_cycles {31 -31}]
+    return [modulator_run::trim_schedule $short_settle_cycles $change_cycles $short_windows]
 }
 
 proc offset_run::trim {point name title full} {

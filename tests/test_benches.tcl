@@ -166,8 +166,15 @@ test bench_deck_overrides {
     set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 7e-9 reltol 2e-4}]
     set lines [split $deck \n]
     expect_equal [lrange $lines 0 5] {{* title} {.include "/header.spice"} {.option reltol=2e-4} {.temp 27} {.param vdd=1.8} {.include "/cells.spice"}} "deck head"
-    set measured [expr {$cycles - $offset_run::full_settle_cycles}]
-    expect_equal [llength [regexp -all -inline -line {^\.meas tran x1p_\d+ } $deck]] [expr {$measured + 1}] "x1 samples"
+    set measured 0
+    set samples 0
+    foreach window $schedule {
+        if {[lindex $window 0] ne "settle"} {
+            incr measured [lindex $window 2]
+            incr samples [expr {[lindex $window 2] + 1}]
+        }
+    }
+    expect_equal [llength [regexp -all -inline -line {^\.meas tran x1p_\d+ } $deck]] $samples "x1 samples"
     expect_equal [llength [regexp -all -inline -line {^\.meas tran y_\d+ } $deck]] $measured "bits"
     if {![regexp -line {^\.tran 1n (\S+) } $deck -> stop] || $stop < $cycles * 500e-9 + 220e-9} {
         error "the transient stops before the last sample"
@@ -194,15 +201,19 @@ test bench_deck_overrides {
 # The full trim run has every bit alone and the short one code 0 and +-31 only, each after a settle.
 test bench_offset_schedules {
     set names [lmap window [offset_run::schedule 1] {lindex $window 0}]
-    expect_equal $names {settle code0 code1 code2 code4 code8 code16 code31 code-31} "full run"
+    expect_equal [lsearch -all -inline -not $names settle] {code0 code1 code2 code4 code8 code16 code31 code-31} "full run"
     set names [lmap window [offset_run::schedule 0] {lindex $window 0}]
-    expect_equal $names {settle code0 code31 code-31} "short run"
+    expect_equal [lsearch -all -inline -not $names settle] {code0 code31 code-31} "short run"
+    expect_equal [lindex $names 0] settle "first window"
     foreach window [offset_run::schedule 0] {
         lassign $window name code cycles
         if {$name ne "settle" && $code ne [string range $name 4 end]} {
             error "window $name runs at code $code"
         }
     }
+    expect_equal [modulator_run::trim_schedule 5 2 {{0 6} {7 3} {-7 4}}] {{settle 0 5} {code0 0 6} {settle 7 2} {code7 7 3} {settle -7 2} {code-7 -7 4}} "settle after each change"
+    expect_equal [modulator_run::trim_schedule 5 0 {{0 3} {7 3}}] {{settle 0 5} {code0 0 3} {code7 7 3}} "no settle after a change"
+    expect_error {modulator_run::trim_schedule 5 1 {{7 3} {0 3}}} "*starts with its code-0 window*"
 }
 
 # Both offset schedules read their own settings, and the trimmed window is the row's 20 cycles.
@@ -216,12 +227,13 @@ test bench_offset_settings {
 # x2 is found at each p1 rising edge from 100 ns before the cycle, and y in phase 2.
 test bench_dc_samples {
     set lines [dc_run::sample_lines 3 4 1.8]
-    expect_equal [llength $lines] 15 "lines"
+    expect_equal [llength $lines] 22 "lines"
     expect_equal [lindex $lines 0] ".meas tran vref_dc avg v(xdut.vref_i) from=1.500000e-06 to=3.500000e-06" "reference"
-    expect_equal [lindex $lines 1] ".meas tran x2_0 find v(xdut.x2p,xdut.x2n) when v(xdut.p1)=0.9 rise=1 td=0.000000e+00" "x2 in cycle 0"
-    expect_equal [lindex $lines 7] ".meas tran x2_3 find v(xdut.x2p,xdut.x2n) when v(xdut.p1)=0.9 rise=1 td=1.400000e-06" "x2 in cycle 3"
-    expect_equal [lindex $lines 8] ".meas tran y_3 find v(xdut.y) at=1.900000e-06" "y in cycle 3"
-    expect_equal [lindex [dc_run::sample_lines 1 2 1.62] 1] ".meas tran x2_0 find v(xdut.x2p,xdut.x2n) when v(xdut.p1)=0.81 rise=1 td=0.000000e+00" "edge at 1.62 V"
+    expect_equal [lindex $lines 1] ".meas tran x2p_0 find v(xdut.x2p) when v(xdut.p1)=0.9 rise=1 td=0.000000e+00" "x2p in cycle 0"
+    expect_equal [lindex $lines 2] ".meas tran x2n_0 find v(xdut.x2n) when v(xdut.p1)=0.9 rise=1 td=0.000000e+00" "x2n in cycle 0"
+    expect_equal [lindex $lines 10] ".meas tran x2p_3 find v(xdut.x2p) when v(xdut.p1)=0.9 rise=1 td=1.400000e-06" "x2p in cycle 3"
+    expect_equal [lindex $lines 12] ".meas tran y_3 find v(xdut.y) at=1.900000e-06" "y in cycle 3"
+    expect_equal [lindex [dc_run::sample_lines 1 2 1.62] 1] ".meas tran x2p_0 find v(xdut.x2p) when v(xdut.p1)=0.81 rise=1 td=0.000000e+00" "edge at 1.62 V"
 }
 
 # COMMAND BENCHES AROUND A STAND-IN NGSPICE

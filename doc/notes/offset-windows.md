@@ -1,0 +1,59 @@
+# Offset bench windows and integration settings
+
+The offset bench fits the x1 steps of the first integrator alone (loaded by integrator 2, with the loop's alternating bit) as d = A - B y - g x1 over a few windows of one run, and each point runs its own two runs. The precision of a window's offset is set by how well one x1 step repeats in the simulator, and the first cycles of a run are spoilt by the start-up of the reference taps and of x1's common mode. Both were measured, and the windows and settings below follow from them.
+
+## Schedule of a point
+
+| point | run | settings | windows (cycles) | cycles |
+|---|---|---|---|---|
+| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, reltol 1e-4, 10 ns | settle 8, code 0 for 8, then 1 settle and a window at each code: code 1 for 8, codes 2, 4, 8, 16, 31 and -31 for 3 | 49 |
+| 27 C, 1.8 V | 2, at the point | the same | settle 4 at the code, trimmed 20 | 24 |
+| other temperature or supply | 1, at 27 C and 1.8 V | the same | settle 4, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 15 |
+| other temperature or supply | 2, at the point | the same | settle 4 at the code, trimmed 20 | 24 |
+| dc bench | 1, at 27 C and 1.8 V | the same | as the short run above | 15 |
+| dc bench | 2, at the corner | modulator, reltol 3e-4, 10 ns | settle 8 at the code, averaged 256 | 264 |
+
+The code is the nearest integer to minus the code-0 offset over the step, where the step is a line through the offsets of every window against their codes. At a 27 C point every bit weight must be within 3% of its nominal, the step within 2% of vref/1536 and both ranges at least 12 mV, or the bench withholds after_mv. Away from 27 C only code 0 and +-31 are run, so the step and the ranges are checked and the weights are not. At a 27 C point the bench also prints predicted_mv, the offset that run 1 predicts for the chosen code. It agrees with run 2 to some tens of microvolts, which also shows that both runs drew the same mismatch.
+
+## Repeatability of one x1 step
+
+Each run was 32 cycles of the first integrator alone at 27 C and 1.8 V: 14 cycles at code 0, 6 at +31, 6 at -31 and 6 at code 0 again. The four windows were fitted together from cycle 8, and the figure is the rms and the largest of the step residuals referred to the input. Seconds a cycle are wall time on a machine shared with other runs, one thread each.
+
+| circuit | die | reltol | largest step | rms (uV) | largest (uV) | s a cycle |
+|---|---|---|---|---|---|---|
+| first circuit | tt, no mismatch | 1e-3 (default) | 10 ns | 24.6 | 102 | 1.50 |
+| first circuit | tt, no mismatch | 5e-4 | 10 ns | 0.6 | 1.8 | 1.93 |
+| first circuit | tt, no mismatch | 5e-4 | 50 ns | 3.6 | 7.4 | 2.11 |
+| first circuit | tt, no mismatch | 1e-4 | 10 ns | 2.5 | 6.4 | 3.19 |
+| first circuit | tt, no mismatch | 1e-4 | 25 ns | 1.4 | 3.4 | 2.99 |
+| first circuit | tt sample 3 | 1e-3 with trtol 1 | 10 ns | 6.3 | 11.8 | 2.27 |
+| first circuit | tt sample 3 | 7e-4 | 10 ns | 1.4 | 3.7 | 1.74 |
+| first circuit | tt sample 3 | 5e-4 | 10 ns | 1.0 | 3.6 | 1.81 |
+| first circuit | tt sample 3 | 5e-4 | 50 ns | 2.8 | 5.2 | 2.10 |
+| first circuit | tt sample 3 | 3e-4 | 10 ns | 2.3 | 8.2 | 2.34 |
+| first circuit | tt sample 3 | 1e-4 | 10 ns | 1.7 | 4.0 | 3.09 |
+| current circuit | tt, no mismatch | 2e-4 | 10 ns | 12.5 | 53.6 | 1.60 |
+| current circuit | tt, no mismatch | 1e-4 | 10 ns | 5.5 | 17.4 | 1.90 |
+| current circuit | tt, no mismatch | 1e-4 | 5 ns | 6.4 | 18.4 | 1.88 |
+
+The first circuit is the schematic before the switches were merged and the phase generator replaced, and the current circuit the schematic with both. The default reltol leaves single steps up to 100 uV off, which is a quarter of a trim step, and this is what withheld five dice before. Below a reltol of about 7e-4 the first circuit's steps repeat to 1 to 2 uV, and neither a shorter nor a longer largest step helps. A largest step of 50 ns was both worse and slower, because the edges, not the flat parts of a phase, set the step count.
+
+On the current circuit most of the scatter is in the step right after a code change (17 to 54 uV) and in the +31 window, where the residuals alternate with the bit by about 7 uV. Without the three steps after a change the rms is 3.9 uV at 1e-4 and 2.4 uV at 2e-4. The taps of the reference string move with the trim load and recover over a few cycles, as at start-up, which we take to be the cause. The bench therefore runs one unmeasured cycle after each code change. In the trim runs of the eight tt dice the fit residual was 3.9 to 8.4 uV with 3-cycle windows, and bit 0 of sample 6 read 0.972 steps, close to the 3% bound. Code 0 and code 1 now get 8 cycles, which brings the error of bit 0 to about 0.8% (one sigma), while the larger bits have proportionally more room and keep 3 cycles. We kept reltol 1e-4, whose cost on the current circuit is close to that of 2e-4.
+
+## Start-up
+
+With every node started near its operating point, the taps of the reference string still take the first phase's charge and settle at about 0.57 a cycle (VREFMID from 310.4 mV to 299.2 mV, x1's common mode from 897.7 mV to 901.4 mV, first circuit at tt). Fitting 14 cycles at code 0 from a later first cycle gives:
+
+| first fitted cycle | 0 | 2 | 4 | 6 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|
+| fit residual (uV), current circuit | 69.4 | 27.5 | 10.2 | 4.3 | 0.9 | 0.7 | 0.6 |
+| offset less its settled value (uV), current circuit | -3.4 | -5.2 | -2.2 | -0.7 | -0.1 | 0.2 | 0 |
+| fit residual (uV), first circuit | 55.4 | 21.9 | 7.7 | 2.9 | 1.4 | 1.0 | 0.9 |
+
+The residual stops falling at the eighth cycle, so the full trim run settles for 8 cycles before its first window. An offset alone is within a few microvolts after 4 cycles, so the short trim run and the trimmed window settle for 4.
+
+## dc bench
+
+Run 2 of the dc bench starts x1 and x2 at zero and each CMFB near its balance. At tt the 256-cycle triangular average taken from a later first cycle of one 286-cycle run reads an error of -0.022% FS from cycle 0, between -0.009% and -0.046% FS from any even cycle up to 30, with no trend, and x2 peaks at 448 mV in the first ten cycles against 358 to 535 mV later (dc at tt, `make run`, current circuit schematic, before the settle was cut). The loop is in its steady pattern within a few cycles, so the settle is cut from 30 to 8 cycles, which also covers the reference taps.
+
+The same run made one decision against x2 at gear's default reltol of 1e-3: at cycle 73 the comparator gave y low with x2 at +295 mV, after which x2 reached 1.1 V. Rerunning 80 cycles of the same deck with reltol 3e-4 and with 1e-4 gave no wrong decision, and x2 at cycle 73 read +371 and +374 mV. The dc bench therefore sets reltol 3e-4 in its own deck and prints wrong_decisions over the whole run, which its own row holds at zero.
