@@ -34,3 +34,7 @@ The settle bench was run once with each phase generator (settle, signoff sim, on
 | schematic | ss_hot | 179.8 | 153.7 | 157.4 | 122.6 |
 | extracted | tt | 156.2 | 141.1 | 121.9 | 91.4 |
 | extracted | ss_hot | 205.5 | 185.6 | 189.3 | 147.7 |
+
+## Run time and supply
+
+The supply bench (30 modulator cycles at a 2 ns largest step, extracted first integrator) was run with each phase generator, two runs side by side. At ff_cold ngspice took 231 s with the new cell against 292 s with the old. At tt it took 179 s against 178 s, with 6% more Newton iterations (54883 against 51581) at a 4% lower cost each. The supply current rises by 2 uA, to 357.0 uA at tt and 362.9 uA at ff_cold. We have not traced it, and the likely source is the crowbar current of the latch NANDs while their slow inputs cross the threshold.
