@@ -11,20 +11,20 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORES ?= $(shell getconf _NPROCESSORS_ONLN)   # nproc would follow the OMP_NUM_THREADS above and give 1
 
-.PHONY: all deps schematics netlists layout run test check-scripts signoff clean
+.PHONY: all deps schematics netlists layout extracted run test check-scripts crossings signoff clean
 
 all: netlists
 
 # SET-UP
 
 # Debian packages that the project calls, installed only where missing. The simulator, schematic
-# editor, kit and sign-off tool are the machine's own.
+# editor, layout tools, kit and sign-off tool are the machine's own.
 APT_TOOLS := tclsh:tcl make:make patch:patch rsync:rsync
 deps:
 	@missing=""; for pair in $(APT_TOOLS); do command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; done; \
 	echo 'package require csv' | tclsh >/dev/null 2>&1 || missing="$$missing tcllib"; \
 	if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
-	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@for tool in ngspice xschem magic netgen klayout signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A kit under $(PDK_ROOT)"; exit 1; }
 
 # SCHEMATICS
@@ -54,11 +54,30 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # The first integrator, drawn by its Magic script. The GDS stays in build/ and is never
 # committed; the picture in doc/ is made from it on request.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
+LAYOUTS := build/layout/integrator1.gds
+
+build/layout/integrator1.gds: layout/integrator1.tcl
 	@mkdir -p build/layout
-	@rm -f build/layout/integrator1.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator1.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/integrator1.gds || { tail -20 build/layout/magic.log; echo "Magic wrote no layout"; exit 1; }
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no layout"; exit 1; }
+
+# always drawn again, as a planted layout fault patches the script in a copy
+layout:
+	@rm -f $(LAYOUTS)
+	@$(MAKE) --no-print-directory $(LAYOUTS)
+
+# The benches simulate Magic's extraction with each transistor's fingers merged into one device.
+# -D simulated= asks signoff for Magic's own netlist rather than this merged one.
+EXTRACTED := build/extracted/integrator1_merged.spice
+
+$(EXTRACTED): $(LAYOUTS) scripts/merge_extracted.tcl spice/integrator1.spice spice/cap_units.spice $(NETLISTS)
+	@mkdir -p build/magic build/extracted
+	signoff extract -D simulated= signoff/integrator1.toml integrator1 --to build/magic > build/magic/extract.log 2>&1 || \
+	  { tail -20 build/magic/extract.log; exit 1; }
+	tclsh scripts/merge_extracted.tcl build/magic/integrator1.spice > $@.part && mv $@.part $@
+
+extracted: $(EXTRACTED)
 
 doc/integrator1_layout.png: build/layout/integrator1.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/integrator1.gds $@
@@ -68,7 +87,7 @@ doc/integrator1_layout.png: build/layout/integrator1.gds layout/plot_layout.py
 # The modulator at typical with 0.3 V in, trimmed, printing the bitstream's average. signoff sim
 # exits non-zero while a row of the dc bench has no value yet (the model's agreement), so the job
 # also passes when the bench printed its own error figure.
-run: deps netlists
+run: deps netlists $(EXTRACTED)
 	@echo "dc bench at tt: a trim run of the first integrator, then 264 cycles of the modulator with 0.3 V in (about 8 minutes on one core)"
 	@signoff sim signoff/dsm2.toml dc --corner tt --out build/run || \
 	  grep -Eq '^error_pct_fs = [0-9.eE+-]+$$' build/run/spec/dc/tt/command.log
@@ -76,14 +95,41 @@ run: deps netlists
 check-scripts:
 	tclsh tests/run.tcl
 
-signoff: deps netlists
-	signoff run signoff/dsm2.toml -j $(CORES)
+# CROSSINGS
+
+# Each block's shortest bench once at the crossings beyond the sign-off corners, outside CI. The
+# figures are read into doc/crossings.md by hand from build/crossings.
+CROSSING_CORNERS := ss_cold ff_hot_low ss_hot_passives_low ff_cold_passives_high
+CROSSING_BENCHES := settle loop_int1 loop_int2 startup comparator phase_gen supply
+CROSSING_CM_CORNERS := ss_cold_cm02 ss_cold_cm04 ff_hot_low_cm02 ff_hot_low_cm04
+
+crossings: deps netlists
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(CORES) \
+	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 || status=1; \
+	done; \
+	for corner in $(CROSSING_CM_CORNERS); do \
+	  signoff sim crossings/crossings.toml settle --corner $$corner --out build/crossings/$$corner \
+	    > build/crossings.$$corner.log 2>&1 || status=1; \
+	done; \
+	for corner in tt_cm02 tt_cm04; do \
+	  signoff sim crossings/crossings.toml dc --corner $$corner --out build/crossings/$$corner \
+	    > build/crossings.$$corner.log 2>&1 || status=1; \
+	done; \
+	grep -h -E '^[a-z_0-9]+ [a-z_0-9]+: ' build/crossings.*.log; \
+	exit $$status
+
+CONFIGS := signoff/dsm2.toml signoff/integrator1.toml
+
+signoff: deps netlists $(EXTRACTED)
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; exit $$status
 
 # script tests, then the whole sign-off, then what is still open
-test: deps netlists
+test: deps netlists $(EXTRACTED)
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
-	signoff run signoff/dsm2.toml -j $(CORES) || status=1; \
+	for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
