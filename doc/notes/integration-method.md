@@ -37,4 +37,4 @@ The bench makes 150 decisions, so one decision costs 16 to 19 ms under the defau
 
 ## Setting
 
-Gear alone does not give zero wrong decisions. Either method with trtol 1 does, at every corner, for about a third more time a decision than gear alone. The sign-off configuration sets `method=gear trtol=1`. In the modulator with the extracted first integrator, trtol 1 raised the cost of 30 cycles at tt from about 42 s to 74 s on the schematic, which the CPU budget of the sign-off has to carry.
+Gear alone does not give zero wrong decisions. Either method with trtol 1 does, at every corner, for about a third more time a decision than gear alone. The sign-off configuration sets `method=gear trtol=1`. In the whole modulator with the schematic first integrator, trtol 1 raised the cost of the supply bench (30 cycles at tt, one core) from 42 s to 74 s, which the CPU budget of the sign-off has to carry.
