@@ -57,3 +57,45 @@ The residual stops falling at the eighth cycle, so the full trim run settles for
 Run 2 of the dc bench starts x1 and x2 at zero and each CMFB near its balance. At tt the 256-cycle triangular average taken from a later first cycle of one 286-cycle run reads an error of -0.022% FS from cycle 0, between -0.009% and -0.046% FS from any even cycle up to 30, with no trend, and x2 peaks at 448 mV in the first ten cycles against 358 to 535 mV later (dc at tt, `make run`, current circuit schematic, before the settle was cut). The loop is in its steady pattern within a few cycles, so the settle is cut from 30 to 8 cycles, which also covers the reference taps.
 
 The same run made one decision against x2 at gear's default reltol of 1e-3: at cycle 73 the comparator gave y low with x2 at +295 mV, after which x2 reached 1.1 V. Rerunning 80 cycles of the same deck with reltol 3e-4 and with 1e-4 gave no wrong decision, and x2 at cycle 73 read +371 and +374 mV. The dc bench therefore sets reltol 3e-4 in its own deck and prints wrong_decisions over the whole run, which its own row holds at zero.
+
+## Results on the current circuit
+
+Figures are from the schematic (`signoff sim signoff/dsm2.toml offset`, eight samples a corner). The tt points ran before code 0 and code 1 got their 8-cycle windows, with 3-cycle windows throughout (63 cycles at 27 C), and with gear alone in the header. The ss_hot and ff_cold points ran the schedule above (73 cycles), with trtol 1 beside gear in the header, as the sign-off now sets it.
+
+| row | corner and point | dice with after_mv | best (mV) | worst (mV) | margin to the limit (mV) |
+|---|---|---|---|---|---|
+| offset_trimmed | tt, 27 C, 1.8 V | 8 of 8 | 0.0002 | 0.163 | 0.137 |
+| offset_trimmed | ss_hot, 27 C, 1.8 V | 8 of 8 | 0.004 | 0.164 | 0.136 |
+| offset_trimmed | ff_cold, 27 C, 1.8 V | 8 of 8 | 0.003 | 0.158 | 0.142 |
+| offset_range | tt, -40 C, 1.62 V | 8 of 8 | 0.004 | 0.181 | 1.319 |
+| offset_range | tt, -40 C, 1.98 V | 8 of 8 | 0.007 | 0.163 | 1.337 |
+| offset_range | tt, 125 C, 1.62 V | 8 of 8 | 0.006 | 0.782 | 0.718 |
+| offset_range | tt, 125 C, 1.98 V | 8 of 8 | 0.003 | 0.209 | 1.291 |
+
+The five dice that were withheld before all give after_mv now:
+
+| die | bit 0 (steps) | after_mv (mV) |
+|---|---|---|
+| tt sample 3 | 1.003 | 0.072 |
+| tt sample 8 | 1.001 | 0.061 |
+| ss_hot sample 4 | 1.009 (bit 2 at 4.002) | 0.082 |
+| ff_cold sample 1 | 1.005 (ranges 12.14 and 12.13 mV) | 0.031 |
+| ff_cold sample 8 | 0.995 (ranges 12.15 and 12.15 mV) | 0.013 |
+
+On the final schedule (ss_hot and ff_cold) every bit weight is within 1.8% of its nominal. With 3-cycle windows at tt, bit 0 of sample 6 read 0.972 steps, 2.8% off, which is why code 0 and code 1 now get 8 cycles.
+
+## Cost
+
+Wall seconds of ngspice, one thread, on the shared machine:
+
+| run | seconds a cycle |
+|---|---|
+| first integrator stage, tt, 27 C, reltol 1e-4, gear | 2.6 (504 cycles of the eight 27 C points) |
+| first integrator stage, tt, -40 C and 125 C, reltol 1e-4, gear | 2.7 (1248 cycles of the 32 range points) |
+| first integrator stage, ss_hot and ff_cold process at 27 C, reltol 1e-4, gear and trtol 1 | 4.1 to 4.2 (584 cycles a corner) |
+| first integrator stage, ff, -40 C, 1.98 V, reltol 1e-4, gear and trtol 1 | 3.5 (12 cycles) |
+| modulator, tt, gear, default reltol | 1.08 (286 cycles, dc run 2) |
+| modulator, tt, gear, reltol 3e-4 | 1.45 (80 cycles) |
+| modulator, ff, -40 C, 1.98 V, reltol 3e-4, gear and trtol 1 | 3.3 (12 cycles) |
+
+A 27 C point of the final schedule costs 73 cycles (190 s at tt, 300 s at ss_hot and ff_cold with trtol 1) and a range point 39 cycles (104 s at tt). The 56 points of the offset bench then take about 160 CPU-minutes (8 x 190 s, 16 x 300 s and 32 x 104 s), against a budget of about 50. Even with every window at its least (3 cycles) the bench needs about 2300 cycles, which at 2.6 s a cycle is 100 CPU-minutes, so the budget cannot be met at this cost a cycle by shorter windows alone. A cheaper cycle of the first integrator stage (fewer devices, or a looser reltol for the trimmed and range runs, whose figures need only about 10 uV) is what remains.
