@@ -8,6 +8,7 @@
 .param ph=2
 
 * THE FIRST INTEGRATOR, WITH ITS SUMMING NODES, OUTPUTS AND CMFB CONTROL BROUGHT OUT
+.include include/int1_wiring.spice
 .include include/int1_parts.spice
 .subckt loop_parts VDD VREFMID TRIMP TRIMN VCMO vref vbp vbpc vbnc vbn
 + snetp snetn otap otan xnetp xnetn xotap xotan cmf cmo

@@ -3,6 +3,7 @@
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include include/loop_servo.spice
+.include include/int1_wiring.spice
 .include include/int1_parts.spice
 
 .param ph=2

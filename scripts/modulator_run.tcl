@@ -109,11 +109,36 @@ proc modulator_run::trim_sources {schedule vdd} {
 
 # DECK
 
+# 0.3 V, or the corner's vincm where a crossing sets one
+proc modulator_run::input_common_mode {} {
+    foreach name {SIGNOFF_VINCM SIGNOFF_vincm} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            if {![measure::is_number $::env($name)]} {
+                error "$name is '$::env($name)', not a number"
+            }
+            return $::env($name)
+        }
+    }
+    return 0.3
+}
+
+# True when the cell netlists hold the first integrator itself, which only its extraction does
+proc modulator_run::extracted_integrator {files} {
+    foreach file $files {
+        if {[regexp -line -nocase {^\.subckt\s+integrator1\s} [measure::read_text $file]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # The settings are a dict:
 #   circuit   modulator, or integrator for the first integrator alone with the loop's idle bit
 #             pattern (benches/include/integrator_stage.spice)
 #   max_step  largest time step of the transient
 #   reltol    optional, tightens the header's options for this deck
+#   trtol     optional, the truncation-error factor for this deck (a deck without the comparator
+#             can leave the header's trtol=1, which only the StrongARM's regeneration needs)
 #   save      optional, more vectors to keep
 #   extra     optional, more lines before .end
 proc modulator_run::deck {title point temp vdd vin schedule settings} {
@@ -143,6 +168,13 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
         }
         lappend lines ".option reltol=$reltol"
     }
+    if {[dict exists $settings trtol]} {
+        set trtol [dict get $settings trtol]
+        if {![measure::is_number $trtol] || !($trtol > 0)} {
+            error "trtol '$trtol' is not a positive number"
+        }
+        lappend lines ".option trtol=$trtol"
+    }
     lappend lines ".temp $temp" ".param vdd=$vdd"
     foreach file [dict get $point netlist] {
         lappend lines ".include \"$file\""
@@ -150,6 +182,10 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
     lappend lines ".include \"[file join $root spice modulator.spice]\""
     if {$circuit eq "integrator"} {
         lappend lines ".include \"[file join $root benches include integrator_stage.spice]\""
+    }
+    set extracted [extracted_integrator [dict get $point netlist]]
+    if {!$extracted} {
+        lappend lines ".include \"[file join $root benches include int1_wiring.spice]\""
     }
     lappend lines ""
 
@@ -165,9 +201,9 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
         "rp1 phi1_source phi1 100" \
         "vp2 phi2_source 0 pulse(0 {vdd} 250n 2n 2n 226n 500n)" \
         "rp2 phi2_source phi2 100" \
-        [format "vsp vinp_source 0 %.6g" [expr {0.3 + $vin / 2.0}]] \
+        [format "vsp vinp_source 0 %.6g" [expr {[input_common_mode] + $vin / 2.0}]] \
         "rip vinp_source vinp 1k" \
-        [format "vsn vinn_source 0 %.6g" [expr {0.3 - $vin / 2.0}]] \
+        [format "vsn vinn_source 0 %.6g" [expr {[input_common_mode] - $vin / 2.0}]] \
         "rin vinn_source vinn 1k" \
         [trim_sources $schedule $vdd] ""
 
@@ -187,9 +223,15 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
     set x1 [expr {$circuit eq "integrator" ? 0.075 : 0}]
     lappend lines "cdout dout 0 20f" \
         ".ic v(xdut.x1p)={vdd/2+$x1} v(xdut.x1n)={vdd/2-$x1} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}"
+    # The extraction is flat, so the CMFB's plates inside the drawn first integrator are xcmfb_topp.
     foreach stage {xi1 xi2} {
-        lappend lines ".ic v(xdut.$stage.cmc)=0.64 v(xdut.$stage.xcmfb.topp)=0.64 v(xdut.$stage.xcmfb.topn)=0.64" \
-            ".ic v(xdut.$stage.xcmfb.botp)={vdd/2} v(xdut.$stage.xcmfb.botn)={vdd/2}"
+        set cmfb [expr {$stage eq "xi1" && $extracted ? "xdut.$stage.xcmfb_" : "xdut.$stage.xcmfb."}]
+        lappend lines ".ic v(xdut.$stage.cmc)=0.64 v(${cmfb}topp)=0.64 v(${cmfb}topn)=0.64" \
+            ".ic v(${cmfb}botp)={vdd/2} v(${cmfb}botn)={vdd/2}"
+    }
+    if {!$extracted} {
+        lappend lines "* first integrator schematic, with the drawn wiring lumped from its extraction" \
+            "xwire xdut.xi1.sp xdut.xi1.sn xdut.x1p xdut.x1n int1_wiring"
     }
     lappend lines ""
 

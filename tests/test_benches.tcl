@@ -160,12 +160,13 @@ test bench_trim_pins {
 }
 
 test bench_deck_overrides {
-    set point [dict create folder [scratch_folder] header /header.spice temp 125 vdd 1.62 netlist {/cells.spice}]
+    set cells [write_file [file join [scratch_folder] cells.spice] ".subckt ota_folded1 a b\n.ends\n"]
+    set point [dict create folder [scratch_folder] header /header.spice temp 125 vdd 1.62 netlist [list $cells]]
     set schedule [full_schedule]
     set cycles [modulator_run::schedule_cycles $schedule]
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 7e-9 reltol 2e-4}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 7e-9 reltol 2e-4 trtol 7}]
     set lines [split $deck \n]
-    expect_equal [lrange $lines 0 5] {{* title} {.include "/header.spice"} {.option reltol=2e-4} {.temp 27} {.param vdd=1.8} {.include "/cells.spice"}} "deck head"
+    expect_equal [lrange $lines 0 6] [list {* title} {.include "/header.spice"} {.option reltol=2e-4} {.option trtol=7} {.temp 27} {.param vdd=1.8} ".include \"$cells\""] "deck head"
     set measured 0
     set samples 0
     foreach window $schedule {
@@ -195,6 +196,7 @@ test bench_deck_overrides {
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator}} "*no max_step*"
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 0}} "*not a positive number*"
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 reltol x}} "*reltol*"
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 trtol 0}} "*trtol*"
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit loop max_step 1e-8}} "*unknown circuit*"
 }
 
@@ -302,4 +304,50 @@ test bench_environment_unset {
     set environment [bench_environment empty]
     dict set environment SIGNOFF_TEMP hot
     expect_script_failure [run_script dc_bench.tcl {} $environment] "*not a number*"
+}
+
+# The schematic first integrator gets the drawn wiring lumped beside it; its extraction, which
+# is flat, gets none and has its CMFB plates under flat names.
+test bench_deck_first_integrator {
+    set folder [scratch_folder]
+    set schematic [write_file [file join $folder cells_schematic.spice] ".subckt ota_folded1 a b\n.ends\n"]
+    set extracted [write_file [file join $folder cells_extracted.spice] ".subckt integrator1 a b\n.ends integrator1\n"]
+    set schedule [full_schedule]
+    set point [dict create folder $folder header /header.spice temp 27 vdd 1.8 netlist [list $schematic]]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}]
+    if {![regexp -line {^xwire xdut\.xi1\.sp xdut\.xi1\.sn xdut\.x1p xdut\.x1n int1_wiring$} $deck]
+        || ![regexp -line {^\.include .*int1_wiring\.spice"$} $deck]} {
+        error "the schematic first integrator has no lumped wiring"
+    }
+    if {![regexp -line {v\(xdut\.xi1\.xcmfb\.topp\)} $deck]} {
+        error "the schematic CMFB plates are not under their hierarchical names"
+    }
+    dict set point netlist [list $schematic $extracted]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}]
+    if {[regexp -line {int1_wiring} $deck]} {
+        error "the extracted first integrator got lumped wiring too"
+    }
+    if {![regexp -line {v\(xdut\.xi1\.xcmfb_topp\)} $deck] || ![regexp -line {v\(xdut\.xi2\.xcmfb\.topp\)} $deck]} {
+        error "the CMFB plates are not named for the extraction of the first integrator alone"
+    }
+    dict set point netlist [list [file join $folder none.spice]]
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}} "*no such file*"
+}
+
+# The input common mode is 0.3 V unless a crossing's corner sets vincm.
+test bench_input_common_mode {
+    set saved [array get ::env SIGNOFF_VINCM]
+    unset -nocomplain ::env(SIGNOFF_VINCM)
+    set result [catch {
+        expect_near [modulator_run::input_common_mode] 0.3 1e-12 "default"
+        set ::env(SIGNOFF_VINCM) 0.2
+        expect_near [modulator_run::input_common_mode] 0.2 1e-12 "crossing"
+        set ::env(SIGNOFF_VINCM) low
+        expect_error {modulator_run::input_common_mode} "*not a number*"
+    } message]
+    unset -nocomplain ::env(SIGNOFF_VINCM)
+    array set ::env $saved
+    if {$result} {
+        error $message
+    }
 }

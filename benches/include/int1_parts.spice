@@ -30,15 +30,7 @@ xnet VDD 0 vinp vinn vref VREFMID TRIMP TRIMN
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
 + lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo
 + snetp snetn xnetp xnetn int1_network
-* wiring of the drawn first integrator, lumped from its extraction (Magic, capacitance only): the MIM
-* fringe of Ci1 between summing node and output, the rest of each net to ground. The plates inside
-* the network keep only their schematic capacitance here.
-cfp snetp xnetp 150f
-cfn snetn xnetn 149f
-cwsp snetp 0 274f
-cwsn snetn 0 314f
-cwop xnetp 0 609f
-cwon xnetn 0 628f
+xwire snetp snetn xnetp xnetn int1_wiring
 
 xota otan otap xotap xotan cmo vbp vbpc vbnc vbn VDD 0 ota_folded1
 xcmfb xotap xotan cmf VCMO vbn p1 p1b p2 p2b VDD 0 cmfb_sc
