@@ -184,9 +184,6 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
         lappend lines ".include \"[file join $root benches include integrator_stage.spice]\""
     }
     set extracted [extracted_integrator [dict get $point netlist]]
-    if {!$extracted} {
-        lappend lines ".include \"[file join $root benches include int1_wiring.spice]\""
-    }
     lappend lines ""
 
     lappend lines "* BENCH SOURCES" \
@@ -228,10 +225,6 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
         set cmfb [expr {$stage eq "xi1" && $extracted ? "xdut.$stage.xcmfb_" : "xdut.$stage.xcmfb."}]
         lappend lines ".ic v(xdut.$stage.cmc)=0.64 v(${cmfb}topp)=0.64 v(${cmfb}topn)=0.64" \
             ".ic v(${cmfb}botp)={vdd/2} v(${cmfb}botn)={vdd/2}"
-    }
-    if {!$extracted} {
-        lappend lines "* first integrator schematic, with the drawn wiring lumped from its extraction" \
-            "xwire xdut.xi1.sp xdut.xi1.sn xdut.x1p xdut.x1n int1_wiring"
     }
     lappend lines ""
 

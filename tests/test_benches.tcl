@@ -306,8 +306,8 @@ test bench_environment_unset {
     expect_script_failure [run_script dc_bench.tcl {} $environment] "*not a number*"
 }
 
-# The schematic first integrator gets the drawn wiring lumped beside it; its extraction, which
-# is flat, gets none and has its CMFB plates under flat names.
+# The extraction of the first integrator is flat, so its CMFB plates go by flat names, and the
+# schematic's by hierarchical ones.
 test bench_deck_first_integrator {
     set folder [scratch_folder]
     set schematic [write_file [file join $folder cells_schematic.spice] ".subckt ota_folded1 a b\n.ends\n"]
@@ -315,18 +315,11 @@ test bench_deck_first_integrator {
     set schedule [full_schedule]
     set point [dict create folder $folder header /header.spice temp 27 vdd 1.8 netlist [list $schematic]]
     set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}]
-    if {![regexp -line {^xwire xdut\.xi1\.sp xdut\.xi1\.sn xdut\.x1p xdut\.x1n int1_wiring$} $deck]
-        || ![regexp -line {^\.include .*int1_wiring\.spice"$} $deck]} {
-        error "the schematic first integrator has no lumped wiring"
-    }
     if {![regexp -line {v\(xdut\.xi1\.xcmfb\.topp\)} $deck]} {
         error "the schematic CMFB plates are not under their hierarchical names"
     }
     dict set point netlist [list $schematic $extracted]
     set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}]
-    if {[regexp -line {int1_wiring} $deck]} {
-        error "the extracted first integrator got lumped wiring too"
-    }
     if {![regexp -line {v\(xdut\.xi1\.xcmfb_topp\)} $deck] || ![regexp -line {v\(xdut\.xi2\.xcmfb\.topp\)} $deck]} {
         error "the CMFB plates are not named for the extraction of the first integrator alone"
     }
