@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases by hand and with the loop's difference equations. The first review gave
 R1 to R11, all folded into the plan before the first circuit. A second reading of the plan gave S1
-and S2, which were checked against the circuit here. Each row names the bench or test that covers it.
+and S2, which were checked against the circuit here. The first circuit was then reviewed with its
+comparator and modulator run on decks made from the project's own, which gave T1 to T7, repaired in
+the circuit and benches. Each row names the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +105,55 @@ and S2, which were checked against the circuit here. Each row names the bench or
        after_mv no value unless the bit weights, the step and the 12 mV range are right.
      - offset bench: w0 to w4, range_pos_mv, range_neg_mv; a test of the bench with bit 4 dead
        (bench_dead_top_bit)
+   * - T1
+     - serious
+     - Default trapezoidal integration at reltol 1e-3: the StrongARM regenerates inside one time step
+       and Newton settles on the wrong side (3 of 38 decisions against x2 at tt, 6 at ff, -40 C).
+     - Integration chosen by a comparator bench: gear alone still erred at tt, ss_cold and ff_cold,
+       gear with trtol 1 decided every input right at every corner, so the sign-off sets
+       ``method=gear trtol=1``. The offset decks, which hold no comparator, tighten reltol for the
+       x1 steps instead.
+     - comparator bench rows (wrong decisions, hysteresis, offset, kickback) at every corner; dc
+       bench wrong_decisions at every corner; doc/notes/integration-method.md
+   * - T2
+     - serious
+     - Delayed phases lagged 20.8 ns at tt and 35.5 to 38.8 ns at ss_hot, past the 20 ns gap, so
+       integration started about 30 ns into phase 2.
+     - Each delayed edge is a poly resistor discharging a MIM capacitor into a NAND latch: 3.6 to
+       6.7 ns at every corner, 154 transistors against 186.
+     - phase_gen bench rows (delays, gaps, edges) at every corner; settle; doc/notes/phase-delay.md
+   * - T3
+     - serious
+     - OTA1's sinks took 85 uA against a 100 uA tail: on a full step at ss_cold a fold node rose from
+       0.21 V to 0.99 V for 41 ns.
+     - Sinks of 130 uA (1.3 times the tail), sources and cascodes at 80 uA, cascodes at L = 1.5 um to
+       keep the gain. The fold node now peaks at 0.315 V at ss_cold.
+     - settle at every corner and at the crossings; doc/notes/ota1-fold-node-starved.md
+   * - T4
+     - moderate
+     - The noise bench referred OTA noise by the static gain 4.2 instead of the switched capacitance
+       1.65, and left out the sampled wideband noise.
+     - The summing nodes' noise in closed loop is referred by (Cs1 + trim)/Cs1, the part above the
+       band is sampled and folded, kT/C is added, and the figure is stated as an estimate.
+     - noise bench; tests of scripts/noise_post.tcl with known spectra and capacitors;
+       doc/notes/noise-referral.md
+   * - T5
+     - moderate
+     - The settle bench measured at ss_hot with x1's common mode 37 mV under VCMO, on a step from
+       -0.13 to +0.47 V.
+     - The bench starts biased, reads vbn and VCMO from an operating point for the CMFB's start, and
+       idles until the common mode has settled. The post script fails when an end of the step is
+       more than 10 mV off +-0.3 V.
+     - settle at every corner (cm_start_mv); tests of scripts/settle_post.tcl;
+       doc/notes/settle-bench-start.md
+   * - T6
+     - process
+     - The offset and dc benches shared each die's trim run through a hash-keyed cache and polled for
+       another point's log.
+     - Each point runs its own 27 C trim run: every bit at a 27 C point, code 0 and +-31 elsewhere.
+     - offset and dc benches; doc/notes/offset-windows.md
+   * - T7
+     - minor
+     - loop_post's zero-to-pole figure read the 10 GHz feedthrough, not CC/Cf^2.
+     - Dropped. The loop margin with the feedforward zero is the row's figure.
+     - loop_int1, loop_int2
