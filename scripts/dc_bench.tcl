@@ -6,9 +6,10 @@ namespace eval dc_run {
     variable settle_cycles 8               ;# start states near the loop's, and the ladder taps settled
     variable average_cycles 256
     variable threshold 5e-3                ;# |x2| above which a decision must follow its sign
-    # At the default reltol of 1e-3 the comparator decided once against x2 at +295 mV in 286
-    # cycles at tt, and at 3e-4 never in the same 80 cycles.
-    variable settings {circuit modulator max_step 10e-9 reltol 3e-4 save {v(xdut.x2p) v(xdut.x2n) v(xdut.p1)}}
+    # Under gear alone at the default reltol of 1e-3 the comparator decided once against x2 at
+    # +295 mV in 286 cycles at tt. The header's trtol=1 cures that (comparator bench), so the
+    # deck keeps the default reltol; wrong_decisions watches it.
+    variable settings {circuit modulator max_step 10e-9 save {v(xdut.x2p) v(xdut.x2n) v(xdut.p1)}}
 }
 
 # The whole run is one unmeasured window at the trim code. These lines sample

@@ -15,11 +15,11 @@ namespace eval offset_run {
 
     # At a reltol of 1e-4 and a largest step of 10 ns, against 25 uV rms with steps 100 uV off at
     # the default 1e-3. The step after a code change is off by 10 to 50 uV and is not measured.
-    # The bit weights need that; the code and the trimmed offset need tens of microvolts, which
-    # 5e-4 gives at two thirds of the cost. No comparator is in these decks, so they leave trtol
-    # at ngspice's 7.
+    # Every trim run needs that: at 5e-4 a short run at tt read the offset 1 mV off. The trimmed
+    # window, at one code from its start, read within 10 uV of the trim run's prediction at 5e-4,
+    # at two thirds of the cost. No comparator is in these decks, so they leave trtol at ngspice's 7.
     variable settings {circuit integrator max_step 10e-9 reltol 1e-4 trtol 7}
-    variable fast_settings {circuit integrator max_step 10e-9 reltol 5e-4 trtol 7}
+    variable trimmed_settings {circuit integrator max_step 10e-9 reltol 5e-4 trtol 7}
 }
 
 # RUN 1: TRIM AT 27 C AND 1.8 V
@@ -41,16 +41,15 @@ proc offset_run::schedule {full} {
 
 proc offset_run::trim {point name title full} {
     variable settings
-    variable fast_settings
     set schedule [schedule $full]
-    set text [modulator_run::simulate $point $name $title 27 1.8 0 $schedule [expr {$full ? $settings : $fast_settings}]]
+    set text [modulator_run::simulate $point $name $title 27 1.8 0 $schedule $settings]
     return [modulator_run::trim_figures [modulator_run::fit_windows $text $schedule 1.8]]
 }
 
 proc offset_run::main {} {
     variable trimmed_settle_cycles
     variable trimmed_cycles
-    variable fast_settings
+    variable trimmed_settings
     set point [modulator_run::point]
     set full [modulator_run::at_trim_point $point]
 
@@ -88,7 +87,7 @@ proc offset_run::main {} {
     set temp [dict get $point temp]
     set vdd [dict get $point vdd]
     set text [modulator_run::simulate $point offset_run2 "offset run 2: code $code at $temp C and $vdd V, shorted inputs" \
-                  $temp $vdd 0 $schedule $fast_settings]
+                  $temp $vdd 0 $schedule $trimmed_settings]
     set final [dict get [modulator_run::fit_windows $text $schedule $vdd] trimmed offset]
     modulator_run::figure after_mv [expr {abs($final) * 1e3}]
     modulator_run::figure offset_final_mv [expr {$final * 1e3}]
