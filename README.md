@@ -19,37 +19,27 @@ The loop is the Boser-Wooley arrangement of two delaying integrators, a1 = a2 = 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at tt (27 C, 1.8 V) without mismatch, from `signoff sim signoff/dsm2.toml BENCH --corner tt` with the bench named in the last column. Limits are the specification's.
+The first integrator is drawn (layout/integrator1.tcl) and passes DRC in KLayout and Magic and LVS in netgen. Every bench that is a plain deck and includes it (settle, startup, supply) simulates Magic's extraction with capacitance only, each transistor's fingers merged into one device (scripts/merge_extracted.tcl). The offset and dc command benches still simulate its schematic, which has no wiring loads, and the loop and noise benches its schematic pieces with the extracted wiring lumped beside them (signoff/pending says why). Limits are the specification's; the project's own rows (phase generator, comparator, wrong decisions) are in signoff/dsm2.toml.
 
-| row | limit | figure at tt | bench |
-|---|---|---|---|
-| settle_diff | at most 200 ns | 129.1 ns | settle |
-| settle_cm | at most 200 ns | 98.1 ns | settle |
-| pm_int1 | at least 55 deg | 64.4 deg (return ratio 82.8 deg) | loop_int1 |
-| pm_int2 | at least 55 deg | 70.7 deg (return ratio 85.9 deg) | loop_int2 |
-| startup | at most 20 cycles | 12 cycles | startup |
-| offset_trimmed | at most 0.3 mV | 0.0009 mV at code 0 | offset, --samples 0 |
-| offset_untrimmed (stretch) | at most 12 mV | 0.0008 mV | offset, --samples 0 |
-| offset_range | at most 1.5 mV | not run without mismatch | offset |
-| dc_typical, dc_corners | at most 1% FS | 0.033% FS | dc |
-| supply_typical | at most 500 uA | 261.1 uA | supply |
-| noise_inband (stretch) | at most 25 uVrms | 45.8 uVrms, an estimate from .noise with kT/C added | noise |
-| model_agreement, sndr_model | | not built: no model yet | |
-| logic rows | | not built: no trim logic yet | |
+Figures of single runs, `signoff sim signoff/dsm2.toml BENCH --corner CORNER`, one bench a run:
 
-The offset bench without mismatch also prints the trim's step, 0.3929 mV (0.7% above 0.39 mV), bit weights within 0.05% of 1, 2, 4, 8 and 16 steps, and ranges of 12.18 mV on both sides. With mismatch the untrimmed offset reaches several millivolts, and the trim is then shown at work on each sample. Rows that are missed at some corner or sample, and parts not built yet, are listed with their best figures in signoff/pending, which `make test` prints at its end.
+| row | limit | tt | ss_hot | ss_cold | ff_cold | view |
+|---|---|---|---|---|---|---|
+| settle_diff (ns) | at most 200 | 141.1 | 185.6 | 170.9 | 110.2 | extracted |
+| settle_cm (ns) | at most 200 | 91.2 | 147.7 | 164.6 | 53.4 | extracted |
+| pm_int1 (deg) | at least 55 | 67.8 | 67.0 | 66.5 | | schematic, lumped wiring |
+| startup (cycles) | at most 20 | | | 15 | | extracted |
+| supply_typical (uA) | at most 500 | 357.1 | | | | extracted |
+| dc_typical, dc_corners (% FS) | at most 1 | | | | | schematic |
+| noise_inband (uVrms, stretch) | at most 25 | 31.3 | | | | schematic, estimate |
+
+The offset bench on the schematic gave after_mv on all 24 dice of offset_trimmed (worst 0.164 mV, margin 0.136 mV) and all 32 points of offset_range (worst 0.782 mV at 125 C and 1.62 V, margin 0.718 mV), with every bit weight within 1.8% of nominal (doc/notes/offset-windows.md). The crossings beyond the sign-off corners are in doc/crossings.md. Rows that are missed, and parts not built yet, are listed with their best figures in signoff/pending, which `make test` prints at its end.
 
 ## Run time
 
-One modulator cycle costs 1.9 s of ngspice at tt with a largest time step of 10 ns (dc run 2, 286 cycles in 540 s), and 2.7 s at 2 ns (supply, 30 cycles in 80 s). The first integrator alone at 2 ns, as the offset bench runs it, costs 2.5 s a cycle. At ff_cold the modulator needs about 6.5 s a cycle (doc/notes/dc-ff-cold-run-time.md), so the longest single run is dc run 2 at ff_cold, 31 to 35 minutes. CI prints its wall time on its last line. A whole run on 8 cores took 53 minutes (3198 s), in which dc run 2 at ff_cold alone took 33.
+The whole sign-off simulates with gear integration and trtol 1, which the comparator needs (doc/notes/integration-method.md). A cycle of the modulator costs about 4 s at tt and 4.6 s at ff_cold with the extracted first integrator (supply bench, 2 ns largest step), and a cycle of the first integrator stage at reltol 1e-4 about 2.1 s at tt (offset bench). The offset bench runs a 27 C trim run of 49 cycles and a trimmed run of 24 at each of its 24 trim points, and a short trim run of 15 cycles and a trimmed run of 24 at each of its 32 range points. The dc bench runs a 15-cycle trim run and 264 cycles of the modulator at each corner.
 
-To stay within CI's time, these were shortened where the rows leave it free, and never the locked corners or samples:
-
-- The offset bench runs the first integrator alone, loaded by integrator 2, with the loop's alternating bit, instead of the whole modulator.
-- The trim run at 27 C and 1.8 V is made once for each die (corner and sample) and shared by every point of that die, and by offset_trimmed and offset_range.
-- The trim run's windows are 10 cycles and its bit windows 5 cycles, and the trimmed offset is fitted over the row's 20 cycles after 5 settling cycles. The decks save only the nodes that the measures read.
-- The dc bench runs exactly the 30 settling and 256 measured cycles that the row asks for.
-
+CI prints its CPU-minutes and wall time on its last lines. The last CI run is recorded below.
 
 ## Commands
 
@@ -57,11 +47,11 @@ The main job simulates the modulator at the typical corner with 0.3 V differenti
 
     make run
 
-The tests run the measurement scripts' own tests and then the whole sign-off, and print what is still open:
+The tests run the measurement scripts' own tests and then the whole sign-off of both configurations, and print what is still open:
 
     make test
 
-Both install the Debian packages they need where they are missing and netlist the schematics first. CI runs `make test` through `.ci/run` with an empty HOME.
+Both install the Debian packages they need where they are missing, netlist the schematics, draw the first integrator and extract it first. CI runs `make test` through `.ci/run` with an empty HOME.
 
 The project needs `signoff`, the sign-off tool of this workplace, which runs every bench over the corners and mismatch samples and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
@@ -71,8 +61,10 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 |---|---|
 | xschem/ | leaf cells as xschem schematics and symbols, netlisted into build/netlist |
 | spice/ | hand-written levels above them: integrator1, integrator2, modulator and the MIM unit bank |
+| layout/ | the Magic script of the first integrator and the script of its picture |
 | benches/ | ngspice decks of the sign-off benches, with shared bench sources and DC paths in benches/include |
 | scripts/ | Tcl measurement procs, the post scripts of the decks and the offset and dc command benches |
 | tests/ | tests of the measurement scripts (tests/run.tcl) and the planted faults (tests/faults) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the modulator, the drawn first integrator), the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
 | doc/ | the design review table and design notes |
