@@ -31,7 +31,7 @@ deps:
 
 # Every leaf schematic and symbol is typed out by its generator under scripts/cells. trim_array
 # places the tgate symbols, so they are typed out first.
-GENERATED_CELLS := tgate tgate_lvt bias_gen ota_folded1 ota_folded2 cmfb_sc ref_ladder strongarm trim_array phase_gen
+GENERATED_CELLS := tgate bias_gen ota_folded1 ota_folded2 cmfb_sc ref_ladder strongarm trim_array phase_gen
 
 schematics:
 	@for cell in $(GENERATED_CELLS); do echo "tclsh scripts/cells/$$cell.tcl"; tclsh scripts/cells/$$cell.tcl || exit 1; done

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/cells/tgate_lvt.tcl, do not edit} -400 -700 0 0 0.3 0.3 {}
+T {Typed out by scripts/cells/tgate.tcl, do not edit} -400 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=en}
