@@ -95,8 +95,10 @@ sch::text 0 [expr {$y0 - 80}] "OUTPUT LATCH, OPEN IN PHASE 2" 0.3
 sch::text 0 [expr {$y0 - 50}] "The comparator's SR latch holds y from phase 1 to the next phase 1, so a latch open in phase 2 gives y as taken on the rising edge of phase 2." 0.2
 sch::pass 0 $y0 y held p2 p2b 0.5 0.5
 sch::inv 300 $y0 held held_n 0.42 0.84
-sch::inv 500 $y0 held_n held 0.42 0.42 1 "weak keeper"
-sch::inv 700 $y0 held_n dout 1 2 0.15 "drives the pin, 20 fF"
+sch::inv 500 $y0 held_n held_fb 0.42 0.42 1 "keeper"
+sch::pass 700 $y0 held_fb held p2b p2 0.42 0.42
+sch::text 700 [expr {$y0 + 150}] "The keeper closes only in phase 1: a keeper always on held its old level against y at ss, -40 C." 0.18
+sch::inv 1000 $y0 held_n dout 1 2 0.15 "drives the pin, 20 fF"
 
 set here [file dirname [info script]]
 sch::write [file join $here .. .. xschem phase_gen.sch] scripts/cells/phase_gen.tcl
