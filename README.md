@@ -19,27 +19,29 @@ The loop is the Boser-Wooley arrangement of two delaying integrators, a1 = a2 = 
 
 ## Results
 
-The first integrator is drawn (layout/integrator1.tcl) and passes DRC in KLayout and Magic and LVS in netgen. Every bench that is a plain deck and includes it (settle, startup, supply) simulates Magic's extraction with capacitance only, each transistor's fingers merged into one device (scripts/merge_extracted.tcl). The offset and dc command benches still simulate its schematic, which has no wiring loads, and the loop and noise benches its schematic pieces with the extracted wiring lumped beside them (signoff/pending says why). Limits are the specification's; the project's own rows (phase generator, comparator, wrong decisions) are in signoff/dsm2.toml.
+The first integrator is drawn (layout/integrator1.tcl) and passes DRC in KLayout and Magic and LVS in netgen. Every plain deck that includes it (settle, startup, supply) simulates Magic's extraction with capacitance only, each transistor's fingers merged into one device (scripts/merge_extracted.tcl). The offset and dc command benches still simulate its schematic, which has no wiring loads, and the loop and noise benches its schematic pieces with the extracted wiring lumped beside them (signoff/pending says why). signoff labels every row "met on the schematic", because the other blocks of each bench are not drawn; the column below says what each bench simulates.
 
-Figures of single runs, `signoff sim signoff/dsm2.toml BENCH --corner CORNER`, one bench a run:
+The figures are from the sign-off in CI (.ci/run in a fresh clone of c5798c9 beside the shared folder). Limits are the specification's; the project's own rows (phase generator, comparator, wrong decisions) are in signoff/dsm2.toml.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | view |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | first integrator |
 |---|---|---|---|---|---|---|
-| settle_diff (ns) | at most 200 | 141.1 | 185.6 | 170.9 | 110.2 | extracted |
-| settle_cm (ns) | at most 200 | 91.2 | 147.7 | 164.6 | 53.4 | extracted |
-| pm_int1 (deg) | at least 55 | 67.8 | 67.0 | 66.5 | | schematic, lumped wiring |
-| startup (cycles) | at most 20 | | | 15 | | extracted |
+| settle_diff (ns) | at most 200 | 141.1 | 185.5 | 170.8 | 110.4 | extracted |
+| settle_cm (ns) | at most 200 | 91.2 | 147.5 | 164.8 | 53.2 | extracted |
+| pm_int1 (deg) | at least 55 | 67.8 | 67.0 | 66.5 | 68.5 | schematic pieces, lumped wiring |
+| pm_int2 (deg) | at least 55 | 70.7 | 70.1 | 69.7 | 71.1 | (not in the bench) |
+| startup (cycles) | at most 20 | 14 | 15 | 16 | 14 | extracted |
+| dc_typical, dc_corners (% FS) | at most 1 | 0.0099 | 0.0226 | 0.0056 | 0.0206 | schematic |
+| dc_wrong_decisions | 0 | 0 | 0 | 0 | 0 | schematic |
 | supply_typical (uA) | at most 500 | 357.1 | | | | extracted |
-| dc_typical, dc_corners (% FS) | at most 1 | | | | | schematic |
-| noise_inband (uVrms, stretch) | at most 25 | 31.3 | | | | schematic, estimate |
+| noise_inband (uVrms, stretch, estimate) | at most 25 | 30.3 | 32.7 | 26.9 | 27.9 | schematic pieces, lumped wiring |
 
-The offset bench on the schematic gave after_mv on all 24 dice of offset_trimmed (worst 0.164 mV, margin 0.136 mV) and all 32 points of offset_range (worst 0.782 mV at 125 C and 1.62 V, margin 0.718 mV), with every bit weight within 1.8% of nominal (doc/notes/offset-windows.md). The crossings beyond the sign-off corners are in doc/crossings.md. Rows that are missed, and parts not built yet, are listed with their best figures in signoff/pending, which `make test` prints at its end.
+The offset bench (schematic, eight mismatch samples a corner) gives after_mv on every die. offset_trimmed is at most 0.170 mV at tt, 0.143 mV at ss_hot and 0.200 mV at ff_cold, so the worst die (ff_cold sample 8) leaves 0.100 mV of the 0.3 mV limit. offset_range is at most 0.406 mV (tt, 125 C, 1.62 V, sample 5), a margin of 1.09 mV. The offset before trim reaches 4.24 mV (ss_hot sample 1). The crossings beyond the sign-off corners are in doc/crossings.md. Rows that are missed, and parts not built yet, are listed with their best figures in signoff/pending, which `make test` prints at its end.
 
 ## Run time
 
-The whole sign-off simulates with gear integration and trtol 1, which the comparator needs (doc/notes/integration-method.md). A cycle of the modulator costs about 4 s at tt and 4.6 s at ff_cold with the extracted first integrator (supply bench, 2 ns largest step), and a cycle of the first integrator stage at reltol 1e-4 about 2.1 s at tt (offset bench). The offset bench runs a 27 C trim run of 49 cycles and a trimmed run of 24 at each of its 24 trim points, and a short trim run of 15 cycles and a trimmed run of 24 at each of its 32 range points. The dc bench runs a 15-cycle trim run and 264 cycles of the modulator at each corner.
+The whole sign-off simulates with gear integration and trtol 1, which the comparator needs (doc/notes/integration-method.md). The offset decks, which hold no comparator, leave trtol at 7 and set reltol 1e-4 for the trim runs and 5e-4 for the trimmed window. A cycle of the modulator costs about 2.2 s at tt and 2.5 s at ff_cold in the dc bench (10 ns largest step), and about 4 s at tt with the extracted first integrator in the supply bench (2 ns). A cycle of the first integrator stage costs about 2.1 s at tt at reltol 1e-4.
 
-CI prints its CPU-minutes and wall time on its last lines. The last CI run is recorded below.
+The CI of c5798c9 took 173.6 CPU-minutes and 1713 s of wall time on 8 cores. The offset bench took 109 CPU-minutes of ngspice over its 56 points and the dc bench 40 over its 4 corners, and the longest single run was dc run 2 at ff_cold, 682 s. That is more than the 150 CPU-minutes that a 2-core machine needs, which signoff/pending keeps open.
 
 ## Commands
 
