@@ -6,12 +6,12 @@ The offset bench fits the x1 steps of the first integrator alone (loaded by inte
 
 | point | run | settings | windows (cycles) | cycles |
 |---|---|---|---|---|
-| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, reltol 1e-4, 10 ns | settle 8, code 0 for 8, then 1 settle and a window at each code: code 1 for 8, codes 2, 4, 8, 16, 31 and -31 for 3 | 49 |
-| 27 C, 1.8 V | 2, at the point | the same | settle 4 at the code, trimmed 20 | 24 |
-| other temperature or supply | 1, at 27 C and 1.8 V | the same | settle 4, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 15 |
-| other temperature or supply | 2, at the point | the same | settle 4 at the code, trimmed 20 | 24 |
-| dc bench | 1, at 27 C and 1.8 V | the same | as the short run above | 15 |
-| dc bench | 2, at the corner | modulator, reltol 3e-4, 10 ns | settle 8 at the code, averaged 256 | 264 |
+| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, reltol 1e-4, trtol 7, 10 ns | settle 8, code 0 for 8, then 1 settle and a window at each code: code 1 for 8, codes 2, 4, 8, 16, 31 and -31 for 3 | 49 |
+| 27 C, 1.8 V | 2, at the point | integrator, reltol 5e-4, trtol 7, 10 ns | settle 4 at the code, trimmed 20 | 24 |
+| other temperature or supply | 1, at 27 C and 1.8 V | reltol 1e-4, trtol 7 | settle 4, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 15 |
+| other temperature or supply | 2, at the point | reltol 5e-4, trtol 7 | settle 4 at the code, trimmed 20 | 24 |
+| dc bench | 1, at 27 C and 1.8 V | reltol 1e-4, trtol 7 | as the short run above | 15 |
+| dc bench | 2, at the corner | modulator, default reltol, the header's trtol 1, 10 ns | settle 8 at the code, averaged 256 | 264 |
 
 The code is the nearest integer to minus the code-0 offset over the step, where the step is a line through the offsets of every window against their codes. At a 27 C point every bit weight must be within 3% of its nominal, the step within 2% of vref/1536 and both ranges at least 12 mV, or the bench withholds after_mv. Away from 27 C only code 0 and +-31 are run, so the step and the ranges are checked and the weights are not. At a 27 C point the bench also prints predicted_mv, the offset that run 1 predicts for the chosen code. It agrees with run 2 to some tens of microvolts, which also shows that both runs drew the same mismatch.
 
@@ -56,7 +56,7 @@ The residual stops falling at the eighth cycle, so the full trim run settles for
 
 Run 2 of the dc bench starts x1 and x2 at zero and each CMFB near its balance. At tt the 256-cycle triangular average taken from a later first cycle of one 286-cycle run reads an error of -0.022% FS from cycle 0, between -0.009% and -0.046% FS from any even cycle up to 30, with no trend, and x2 peaks at 448 mV in the first ten cycles against 358 to 535 mV later (dc at tt, `make run`, current circuit schematic, before the settle was cut). The loop is in its steady pattern within a few cycles, so the settle is cut from 30 to 8 cycles, which also covers the reference taps.
 
-The same run made one decision against x2 at gear's default reltol of 1e-3: at cycle 73 the comparator gave y low with x2 at +295 mV, after which x2 reached 1.1 V. Rerunning 80 cycles of the same deck with reltol 3e-4 and with 1e-4 gave no wrong decision, and x2 at cycle 73 read +371 and +374 mV. The dc bench therefore sets reltol 3e-4 in its own deck and prints wrong_decisions over the whole run, which its own row holds at zero.
+The same run made one decision against x2 at gear's default reltol of 1e-3: at cycle 73 the comparator gave y low with x2 at +295 mV, after which x2 reached 1.1 V. Rerunning 80 cycles of the same deck with reltol 3e-4 and with 1e-4 gave no wrong decision, and x2 at cycle 73 read +371 and +374 mV. That run was under gear alone. The sign-off now sets trtol 1 beside gear, which the comparator bench showed to decide every input right, so the dc bench keeps the default reltol and prints wrong_decisions over the whole run, which its own row holds at zero (0 at every corner in CI). The offset decks hold no comparator and leave trtol at ngspice's 7. A short trim run at reltol 5e-4 read the offset at tt 1 mV off, so every trim run stays at 1e-4, and only the trimmed window, at one code from its start, runs at 5e-4, where it read within 10 uV of the trim run's prediction.
 
 ## Results on the current circuit
 
