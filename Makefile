@@ -88,7 +88,7 @@ doc/integrator1_layout.png: build/layout/integrator1.gds layout/plot_layout.py
 # exits non-zero while a row of the dc bench has no value yet (the model's agreement), so the job
 # also passes when the bench printed its own error figure.
 run: deps netlists $(EXTRACTED)
-	@echo "dc bench at tt: a trim run of the first integrator, then 264 cycles of the modulator with 0.3 V in (about 15 minutes on one core)"
+	@echo "dc bench at tt: a trim run of the first integrator, then 264 cycles of the modulator with 0.3 V in (about 10 minutes on one core)"
 	@signoff sim signoff/dsm2.toml dc --corner tt --out build/run || \
 	  grep -Eq '^error_pct_fs = [0-9.eE+-]+$$' build/run/spec/dc/tt/command.log
 

@@ -110,9 +110,11 @@ the circuit and benches. Each row names the bench or test that covers it.
      - Default trapezoidal integration at reltol 1e-3: the StrongARM regenerates inside one time step
        and Newton settles on the wrong side (3 of 38 decisions against x2 at tt, 6 at ff, -40 C).
      - Integration chosen by a comparator bench: gear alone still erred at tt, ss_cold and ff_cold,
-       gear with trtol 1 decided every input right at every corner, so the sign-off sets
-       ``method=gear trtol=1``. The offset decks, which hold no comparator, tighten reltol for the
-       x1 steps instead.
+       gear with trtol 1 decided every input right at every corner, so the sign-off set
+       ``method=gear trtol=1``. Trapezoids with trtol 1 decide every input right too and give the
+       same figures for a tenth less time, so the sign-off now sets ``method=trap trtol=1 klu``.
+       The offset decks, which hold no comparator, leave trtol at 7 and tighten reltol for the x1
+       steps instead.
      - comparator bench rows (wrong decisions, hysteresis, offset, kickback) at every corner; dc
        bench wrong_decisions at every corner; doc/notes/integration-method.md
    * - T2

@@ -132,27 +132,46 @@ proc unit_nets {c r} {
 
 # CHANNELS
 
-# Buses above and below the array collect the half-columns: bottom plates on metal3, top
-# plates on metal5. Links at the left (p side) and right (n side) join the two channels.
-set bottom_buses {bsp x1p tb0p tb1p tb2p tb3p tb4p bsn x1n tb0n tb1n tb2n tb3n tb4n}
+# Buses above and below the array collect the half-columns in three bands: the bottom plates of
+# Cs1 and Ci1 on metal3 next to the array, the top plates on metal5 beyond them, and the trim
+# bits' bottom plates on metal3 outermost. The top plates' metal4 exits end on their metal5 bus
+# and so never cross a trim bus: a crossing couples the bit's bottom plate to a net that joins
+# the summing node in phase 2, which adds to the bit's weight, most to bit 0's one unit
+# (doc/notes/layout-trim-bus-coupling.md). A VSS line on metal3 between the top-plate band and
+# the trim band screens the trim buses from the metal5 buses' fringe. Links at the left (p side)
+# and right (n side) join the two channels.
+set inner_buses {bsp x1p bsn x1n}
 set top_buses {tsp sp ttp tsn sn ttn}
+set trim_buses {tb0p tb1p tb2p tb3p tb4p tb0n tb1n tb2n tb3n tb4n}
+set bottom_buses [concat $inner_buses $trim_buses]
 set channel_left [expr {[column_x 0] - 15.0}]
 set channel_right [expr {[column_x $last_column] + 15.0}]
 
+# metal3 buses 0.6 um wide at a 1.2 um pitch, metal5 buses 1.8 um wide at 3.4 um, and 1.5 um
+# between the bands
+proc bus_offset {net} {
+    global inner_buses top_buses trim_buses
+    set top_first [expr {3.3 + 1.2 * ([llength $inner_buses] - 1) + 0.3 + 1.5 + 0.9}]
+    set trim_first [expr {$top_first + 3.4 * ([llength $top_buses] - 1) + 0.9 + 1.5 + 0.3}]
+    if {[set index [lsearch $inner_buses $net]] >= 0} {return [expr {3.3 + 1.2 * $index}]}
+    if {[set index [lsearch $top_buses $net]] >= 0} {return [expr {$top_first + 3.4 * $index}]}
+    if {$net eq "shield"} {return $trim_first}
+    if {[set index [lsearch $trim_buses $net]] >= 0} {return [expr {$trim_first + 1.2 * ($index + 1)}]}
+    error "no bus for $net"
+}
+
 proc bus_y {channel net} {
-    global bottom_buses top_buses last_row
-    set index [lsearch $bottom_buses $net]
-    if {$index >= 0} {
-        set offset [expr {3.3 + 1.2 * $index}]
-    } else {
-        set index [lsearch $top_buses $net]
-        if {$index < 0} {error "no bus for $net"}
-        set offset [expr {3.7 + 3.4 * $index}]
-    }
+    global last_row
     if {$channel eq "top"} {
-        return [expr {[row_y $last_row] + $offset}]
+        return [expr {[row_y $last_row] + [bus_offset $net]}]
     }
-    return [expr {[row_y 0] - $offset}]
+    return [expr {[row_y 0] - [bus_offset $net]}]
+}
+
+# the outermost bus of a channel
+proc channel_edge {channel} {
+    global trim_buses
+    return [bus_y $channel [lindex $trim_buses end]]
 }
 
 proc bus_layer {net} {
@@ -180,6 +199,16 @@ foreach channel {top bottom} {
         lassign [bus_extent $channel $net] left right
         rect m5 $left [expr {$y - 0.9}] $right [expr {$y + 0.9}]
     }
+}
+
+# the screening line, joined by metal4 to the dummies' VSS ring left of column 0's plates and
+# between the outer two rows of units
+foreach channel {top bottom} ring [list [expr {[row_y $last_row] - 2.5}] [expr {[row_y 0] + 2.5}]] {
+    set y [bus_y $channel shield]
+    rect m3 $channel_left [expr {$y - 0.3}] $channel_right [expr {$y + 0.3}]
+    rect m4 -2.3 [expr {min($y, $ring) - 0.3}] -1.7 [expr {max($y, $ring) + 0.3}]
+    via via3 -2.0 $y
+    via via3 -2.0 $ring
 }
 
 # UNITS AND DUMMIES
@@ -294,7 +323,7 @@ foreach side {p n} sign {-1 1} edge [list [column_x 0] [column_x $last_column]] 
 # the pfet above it in an nwell with a VDD tap rail, both with 2 um fingers. Even diffusion
 # strips carry terminal a, odd strips terminal b, each joined on a metal3 strap. Terminal
 # verticals are metal4, going down to the channel or up to the control buses on metal1.
-set row_base [expr {[bus_y top ttn] + 3.0}]
+set row_base [expr {[channel_edge top] + 3.0}]
 set vss_rail [expr {$row_base + 0.25}]
 set nfet_y [expr {$row_base + 2.6}]
 set pfet_y [expr {$nfet_y + 5.0}]
@@ -558,7 +587,7 @@ proc pattern {group repeats} {
 # Rows are stacked downwards from the bottom channel and aligned on their right ends, next to
 # the spines; each call returns the device centre line.
 set rows_right 213.0
-set cursor [expr {[bus_y bottom ttn] - 4.0}]
+set cursor [expr {[channel_edge bottom] - 4.0}]
 proc next_row {w strip_tracks gate_tracks} {
     global cursor
     set y [expr {$cursor - $w / 2.0 - 1.2 - 0.9 * $strip_tracks}]

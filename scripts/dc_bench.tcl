@@ -7,8 +7,9 @@ namespace eval dc_run {
     variable average_cycles 256
     variable threshold 5e-3                ;# |x2| above which a decision must follow its sign
     # Under gear alone at the default reltol of 1e-3 the comparator decided once against x2 at
-    # +295 mV in 286 cycles at tt. The header's trtol=1 cures that (comparator bench), so the
-    # deck keeps the default reltol; wrong_decisions watches it.
+    # +295 mV in 286 cycles at tt. The header's trtol=1 cures that under gear and under
+    # trapezoids (comparator bench), so the deck keeps the default reltol and the header's
+    # method; wrong_decisions watches it.
     variable settings {circuit modulator max_step 10e-9 save {v(xdut.x2p) v(xdut.x2n) v(xdut.p1)}}
 }
 

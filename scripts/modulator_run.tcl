@@ -139,9 +139,13 @@ proc modulator_run::extracted_integrator {files} {
 #   reltol    optional, tightens the header's options for this deck
 #   trtol     optional, the truncation-error factor for this deck (a deck without the comparator
 #             can leave the header's trtol=1, which only the StrongARM's regeneration needs)
+#   method    optional, gear or trap, the integration method for this deck in place of the
+#             header's
 #   save      optional, more vectors to keep
 #   extra     optional, more lines before .end
-proc modulator_run::deck {title point temp vdd vin schedule settings} {
+# With a start, a dict of the operating point's vbn and VCMO, the deck is the transient; without
+# one it is the operating-point deck that finds them.
+proc modulator_run::deck {title point temp vdd vin schedule settings {start ""}} {
     variable root
     variable period
     variable x1_time
@@ -174,6 +178,13 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
             error "trtol '$trtol' is not a positive number"
         }
         lappend lines ".option trtol=$trtol"
+    }
+    if {[dict exists $settings method]} {
+        set method [dict get $settings method]
+        if {$method ni {gear trap}} {
+            error "integration method '$method' is neither gear nor trap"
+        }
+        lappend lines ".option method=$method"
     }
     lappend lines ".temp $temp" ".param vdd=$vdd"
     foreach file [dict get $point netlist] {
@@ -214,7 +225,22 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
     } else {
         error "unknown circuit '$circuit'"
     }
-    # Each CMFB starts near its balance (cmctrl at the vbn bias), and the settle window takes up the rest.
+    if {$start eq ""} {
+        lappend lines "cdout dout 0 20f" "" ".control" "op" "print v(xdut.vbn) v(xdut.VCMO)" ".endc" ".end"
+        return "[join $lines \n]\n"
+    }
+    foreach key {vbn vcmo} {
+        if {![dict exists $start $key] || ![measure::is_number [dict get $start $key]]} {
+            error "the start has no $key"
+        }
+    }
+    set vbn [format %.6g [dict get $start vbn]]
+    set vcmo [format %.6g [dict get $start vcmo]]
+    # Each CMFB starts at its balance: cmctrl and the refresh capacitors' tops at the vbn bias,
+    # their bottoms at VCMO, both read from the operating point at this corner. With guessed
+    # levels x1's common mode fell 0.43 V in the first phase and took some 15 cycles to return at
+    # 125 C, and the offset fit read the summing nodes' common mode following it as a leak
+    # (doc/notes/offset-start.md).
     # x1 of the first integrator alone starts at +0.15 V, half a DAC step, so that the alternating
     # bit holds it about zero as the modulator's loop does.
     set x1 [expr {$circuit eq "integrator" ? 0.075 : 0}]
@@ -223,8 +249,13 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
     # The extraction is flat, so the CMFB's plates inside the drawn first integrator are xcmfb_topp.
     foreach stage {xi1 xi2} {
         set cmfb [expr {$stage eq "xi1" && $extracted ? "xdut.$stage.xcmfb_" : "xdut.$stage.xcmfb."}]
-        lappend lines ".ic v(xdut.$stage.cmc)=0.64 v(${cmfb}topp)=0.64 v(${cmfb}topn)=0.64" \
-            ".ic v(${cmfb}botp)={vdd/2} v(${cmfb}botn)={vdd/2}"
+        lappend lines ".ic v(xdut.$stage.cmc)=$vbn v(${cmfb}topp)=$vbn v(${cmfb}topn)=$vbn" \
+            ".ic v(${cmfb}botp)=$vcmo v(${cmfb}botn)=$vcmo"
+    }
+    # Each summing node starts at VREFMID, half the 0.6 V reference, where phase 1 leaves the input
+    # capacitors' top plates.
+    foreach stage {xi1 xi2} {
+        lappend lines ".ic v(xdut.$stage.sp)=0.3 v(xdut.$stage.sn)=0.3"
     }
     lappend lines ""
 
@@ -269,22 +300,18 @@ proc modulator_run::deck {title point temp vdd vin schedule settings} {
 
 # RUNNING NGSPICE
 
-# The run fails on any ngspice error, on a missing measure, and when the
-# analysis ran at another temperature or supply than asked.
-proc modulator_run::simulate {point name title temp vdd vin schedule settings} {
-    variable cycles_run
-    variable seconds_run
-    set folder [dict get $point folder]
+# Runs one deck in the point's folder and returns its log. It fails on any ngspice error and
+# when the analysis ran at another temperature than asked.
+proc modulator_run::run_deck {folder name text temp} {
     set deck_file [file join $folder $name.sp]
     set log_file [file join $folder $name.log]
     set error_file [file join $folder $name.err]
     set channel [open $deck_file w]
-    puts -nonewline $channel [deck $title $point $temp $vdd $vin $schedule $settings]
+    puts -nonewline $channel $text
     close $channel
 
     # one thread a run, as the sign-off runs several benches side by side
     set ::env(OMP_NUM_THREADS) 1
-    set started [clock milliseconds]
     if {[catch {exec ngspice -b $deck_file > $log_file 2> $error_file} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
@@ -292,7 +319,6 @@ proc modulator_run::simulate {point name title temp vdd vin schedule settings} {
         }
         error "ngspice did not run for $name: $message"
     }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set text "[measure::read_text $log_file]\n[measure::read_text $error_file]"
     set errors [measure::log_errors $text]
     if {[llength $errors]} {
@@ -302,6 +328,34 @@ proc modulator_run::simulate {point name title temp vdd vin schedule settings} {
     if {[llength $temperatures] != 1 || abs([lindex $temperatures 0] - $temp) > 0.01} {
         error "$name ran at '$temperatures' C, not at $temp C"
     }
+    return $text
+}
+
+# vbn and VCMO as the operating-point deck printed them
+proc modulator_run::start_levels {text name} {
+    set start [dict create]
+    foreach {key node} {vbn vbn vcmo vcmo} {
+        set found [regexp -all -inline -line -nocase "^v\\(xdut\\.$node\\)\\s*=\\s*(\\S+)\\s*\$" $text]
+        if {[llength $found] != 2 || ![measure::is_number [lindex $found 1]]} {
+            error "$name printed no single value of v(xdut.$node)"
+        }
+        dict set start $key [lindex $found 1]
+    }
+    return $start
+}
+
+# An operating point first gives the CMFB's balance at the point, then the transient runs from
+# it. The run fails on any ngspice error, on a missing measure, and when the analysis ran at
+# another temperature or supply than asked.
+proc modulator_run::simulate {point name title temp vdd vin schedule settings} {
+    variable cycles_run
+    variable seconds_run
+    set folder [dict get $point folder]
+    set started [clock milliseconds]
+    set text [run_deck $folder ${name}_op [deck "$title, operating point" $point $temp $vdd $vin $schedule $settings] $temp]
+    set start [start_levels $text ${name}_op]
+    set text [run_deck $folder $name [deck $title $point $temp $vdd $vin $schedule $settings $start] $temp]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     set supply [dict get [measure::log_values $text vdd_pin] vdd_pin]
     if {abs($supply - $vdd) > 1e-3} {

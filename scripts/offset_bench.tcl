@@ -2,31 +2,32 @@
 source [file join [file dirname [file normalize [info script]]] modulator_run.tcl]
 
 namespace eval offset_run {
-    variable full_settle_cycles 8          ;# the fit residual falls until the ninth cycle
+    # From the CMFB's balance (an operating point first) 4 cycles of settling read the offset within
+    # 4 uV and the bit weights within 0.5% of 8 cycles (tt and ss_hot, extracted)
+    variable full_settle_cycles 4
     variable short_settle_cycles 4
     variable change_cycles 1               ;# after each code change
     variable trimmed_settle_cycles 4
     variable trimmed_cycles 20             ;# the trimmed offset row's window
 
-    # Windows {code cycles}. One x1 step repeats to 4 to 8 uV rms at the input, so bit 0, which
-    # must weigh within 12 uV of a step, and code 0 get 8 steps and the rest 3.
-    variable full_windows {{0 8} {1 8} {2 3} {4 3} {8 3} {16 3} {31 3} {-31 3}}
+    # Windows {code cycles}. Under trapezoidal integration at reltol 1e-4 the trim run's fit
+    # residual is about 2 uV at the input, so 3 steps a code weigh bit 0 well within its 3% (12 uV).
+    variable full_windows {{0 3} {1 3} {2 3} {4 3} {8 3} {16 3} {31 3} {-31 3}}
     variable short_windows {{0 3} {31 3} {-31 3}}
 
-    # At a reltol of 1e-4 and a largest step of 10 ns, against 25 uV rms with steps 100 uV off at
-    # the default 1e-3. The step after a code change is off by 10 to 50 uV and is not measured.
-    # Every trim run needs that: at 5e-4 a short run at tt read the offset 1 mV off. The trimmed
-    # window, at one code from its start, read within 10 uV of the trim run's prediction at 5e-4,
-    # at two thirds of the cost. No comparator is in these decks, so they leave trtol at ngspice's 7.
-    variable settings {circuit integrator max_step 10e-9 reltol 1e-4 trtol 7}
-    variable trimmed_settings {circuit integrator max_step 10e-9 reltol 5e-4 trtol 7}
+    # These decks hold no comparator, so they integrate by trapezoids with ngspice's trtol of 7.
+    # On the extracted first integrator at tt both methods at reltol 2e-5 read the nominal die's
+    # offset as -42.0 and -42.1 uV; trapezoids at 1e-4 read -42.3 uV and gear at 1e-4 -32.1 uV.
+    # The trimmed window, at one code from its start, reads within 1 uV of that at 2e-4, at
+    # a tenth less cost (doc/notes/offset-windows.md).
+    variable settings {circuit integrator max_step 10e-9 reltol 1e-4 trtol 7 method trap}
+    variable trimmed_settings {circuit integrator max_step 10e-9 reltol 2e-4 trtol 7 method trap}
 }
 
 # RUN 1: TRIM AT 27 C AND 1.8 V
 
-# With every bit alone the run gives the bit weights too, and waits until the start-up has left
-# the x1 steps. Away from 27 C and 1.8 V, and for the dc bench, the code needs only code 0 and
-# +-31, whose offsets a shorter settle already gives to a few microvolts.
+# With every bit alone the run gives the bit weights too. Away from 27 C and 1.8 V, and for the
+# dc bench, the code needs only code 0 and +-31.
 proc offset_run::schedule {full} {
     variable full_settle_cycles
     variable short_settle_cycles

@@ -164,7 +164,7 @@ test bench_deck_overrides {
     set point [dict create folder [scratch_folder] header /header.spice temp 125 vdd 1.62 netlist [list $cells]]
     set schedule [full_schedule]
     set cycles [modulator_run::schedule_cycles $schedule]
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 7e-9 reltol 2e-4 trtol 7}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 7e-9 reltol 2e-4 trtol 7} {vbn 0.62 vcmo 0.91}]
     set lines [split $deck \n]
     expect_equal [lrange $lines 0 6] [list {* title} {.include "/header.spice"} {.option reltol=2e-4} {.option trtol=7} {.temp 27} {.param vdd=1.8} ".include \"$cells\""] "deck head"
     set measured 0
@@ -186,7 +186,7 @@ test bench_deck_overrides {
     if {![regexp -line {^xdut .* integrator_stage$} $deck]} {
         error "the integrator deck holds no integrator_stage"
     }
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit modulator max_step 10e-9}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit modulator max_step 10e-9} {vbn 0.62 vcmo 0.91}]
     if {[regexp -line {^\.option} $deck]} {
         error "a deck without reltol sets options of its own"
     }
@@ -198,6 +198,45 @@ test bench_deck_overrides {
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 reltol x}} "*reltol*"
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 trtol 0}} "*trtol*"
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit loop max_step 1e-8}} "*unknown circuit*"
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 trtol 7 method trap} {vbn 0.62 vcmo 0.91}]
+    expect_equal [lrange [split $deck \n] 2 3] {{.option trtol=7} {.option method=trap}} "trapezoids after the header"
+    foreach circuit {integrator modulator} {
+        set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule [list circuit $circuit max_step 1e-8] {vbn 0.62 vcmo 0.91}]
+        foreach stage {xi1 xi2} {
+            if {![regexp -line "^\\.ic v\\(xdut\\.$stage\\.sp\\)=0\\.3 v\\(xdut\\.$stage\\.sn\\)=0\\.3\$" $deck]} {
+                error "the $circuit deck does not start $stage's summing nodes at VREFMID"
+            }
+        }
+    }
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 method euler}} "*neither gear nor trap*"
+
+    # the CMFB starts from the levels given, and without them the deck is the operating point
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91}]
+    if {![regexp -line {^\.ic v\(xdut\.xi1\.cmc\)=0\.62 v\(xdut\.xi1\.xcmfb\.topp\)=0\.62 v\(xdut\.xi1\.xcmfb\.topn\)=0\.62$} $deck] ||
+        ![regexp -line {^\.ic v\(xdut\.xi2\.xcmfb\.botp\)=0\.91 v\(xdut\.xi2\.xcmfb\.botn\)=0\.91$} $deck]} {
+        error "the CMFB does not start from the levels given"
+    }
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}]
+    if {[regexp -line {^\.tran} $deck] || [regexp -line {^\.ic} $deck] || ![regexp -line {^op$} $deck] ||
+        ![regexp -line {^print v\(xdut\.vbn\) v\(xdut\.VCMO\)$} $deck]} {
+        error "the deck without a start is not the operating point"
+    }
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62}} "*no vcmo*"
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn x vcmo 0.9}} "*no vbn*"
+}
+
+# vbn and VCMO are read from the operating point's print, in either case, and a missing,
+# doubled or garbled value fails.
+test bench_start_levels {
+    set start [modulator_run::start_levels "v(xdut.vbn) = 6.123000e-01\nv(xdut.vcmo) = 9.100000e-01\n" op]
+    expect_near [dict get $start vbn] 0.6123 1e-9 "vbn"
+    expect_near [dict get $start vcmo] 0.91 1e-9 "VCMO"
+    set start [modulator_run::start_levels "V(XDUT.VCMO) = 0.8\nv(xdut.vbn) = 0.5\n" op]
+    expect_near [dict get $start vbn] 0.5 1e-9 "vbn after VCMO"
+    expect_near [dict get $start vcmo] 0.8 1e-9 "VCMO before vbn"
+    expect_error {modulator_run::start_levels "v(xdut.vbn) = 0.6\n" op} "*v(xdut.vcmo)*"
+    expect_error {modulator_run::start_levels "v(xdut.vbn) = 0.6\nv(xdut.vbn) = 0.7\nv(xdut.vcmo) = 0.9\n" op} "*v(xdut.vbn)*"
+    expect_error {modulator_run::start_levels "v(xdut.vbn) = nan\nv(xdut.vcmo) = 0.9\n" op} "*v(xdut.vbn)*"
 }
 
 # The full trim run has every bit alone and the short one code 0 and +-31 only, each after a settle.
@@ -221,6 +260,9 @@ test bench_offset_schedules {
 # Both offset schedules read their own settings, and the trimmed window is the row's 20 cycles.
 test bench_offset_settings {
     expect_equal [dict get $offset_run::settings circuit] integrator "offset circuit"
+    expect_equal [dict get $offset_run::settings method] trap "trim runs integrate by trapezoids"
+    expect_equal [dict get $offset_run::trimmed_settings method] trap "trimmed window too"
+    expect_equal [dict exists $dc_run::settings method] 0 "the dc run keeps the header's method for its comparator"
     expect_equal $offset_run::trimmed_cycles 20 "trimmed window"
     expect_equal [dict get $dc_run::settings circuit] modulator "dc circuit"
     expect_equal $dc_run::average_cycles 256 "dc window"
@@ -245,13 +287,16 @@ test bench_dc_samples {
 proc fake_ngspice {mode} {
     set folder [file join [scratch_folder] fake_$mode]
     write_file [file join $folder ngspice] [string map [list MODE $mode] {#!/bin/sh
+case "$2" in
+  *_op.sp) case MODE in status|error|hot) ;; *) echo "Doing analysis at TEMP = 27.000000"; echo "v(xdut.vbn) = 6.0e-01"; echo "v(xdut.vcmo) = 9.0e-01"; exit 0 ;; esac ;;
+esac
 case MODE in
   status) echo "Doing analysis at TEMP = 27.000000"; exit 1 ;;
   error) echo "Doing analysis at TEMP = 27.000000"; echo "Error: no such vector v(xdut.y)"; exit 0 ;;
   empty) echo "Doing analysis at TEMP = 27.000000"; exit 0 ;;
   hot) echo "Doing analysis at TEMP = 125.000000"; echo "vdd_pin = 1.8"; exit 0 ;;
   timestep) echo "Doing analysis at TEMP = 27.000000"; echo "doAnalyses: TRAN:  Timestep too small" >&2; exit 0 ;;
-  count) echo run >> "$(dirname "$0")/runs"; echo "Doing analysis at TEMP = 27.000000"; echo "vdd_pin = 1.8"; exit 0 ;;
+  count) echo "$2" >> "$(dirname "$0")/runs"; echo "Doing analysis at TEMP = 27.000000"; echo "vdd_pin = 1.8"; exit 0 ;;
 esac
 }]
     file attributes [file join $folder ngspice] -permissions 0755
@@ -294,7 +339,12 @@ test bench_points_run_alone {
     expect_script_failure $first "*is missing*"
     expect_script_failure $second "*is missing*"
     set runs [split [string trim [measure::read_text [file join [fake_ngspice count] runs]]] \n]
-    expect_equal [llength $runs] 2 "ngspice runs for two points"
+    expect_equal [llength $runs] 2 "transient runs for two points"
+    foreach run $runs point {first second} {
+        if {![string match "*/$point/offset_run1.sp" $run]} {
+            error "run '$run' is not point $point's own trim run"
+        }
+    }
 }
 
 test bench_environment_unset {
@@ -314,12 +364,12 @@ test bench_deck_first_integrator {
     set extracted [write_file [file join $folder cells_extracted.spice] ".subckt integrator1 a b\n.ends integrator1\n"]
     set schedule [full_schedule]
     set point [dict create folder $folder header /header.spice temp 27 vdd 1.8 netlist [list $schematic]]
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91}]
     if {![regexp -line {v\(xdut\.xi1\.xcmfb\.topp\)} $deck]} {
         error "the schematic CMFB plates are not under their hierarchical names"
     }
     dict set point netlist [list $schematic $extracted]
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91}]
     if {![regexp -line {v\(xdut\.xi1\.xcmfb_topp\)} $deck] || ![regexp -line {v\(xdut\.xi2\.xcmfb\.topp\)} $deck]} {
         error "the CMFB plates are not named for the extraction of the first integrator alone"
     }

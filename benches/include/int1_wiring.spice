@@ -6,8 +6,8 @@
 .subckt int1_wiring sp sn x1p x1n
 cfp sp x1p 150f
 cfn sn x1n 149f
-cwsp sp 0 274f
-cwsn sn 0 314f
-cwop x1p 0 609f
-cwon x1n 0 628f
+cwsp sp 0 268f
+cwsn sn 0 293f
+cwop x1p 0 601f
+cwon x1n 0 598f
 .ends int1_wiring

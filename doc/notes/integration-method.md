@@ -38,3 +38,28 @@ The bench makes 150 decisions, so one decision costs 16 to 19 ms under the defau
 ## Setting
 
 Gear alone does not give zero wrong decisions. Either method with trtol 1 does, at every corner, for about a third more time a decision than gear alone. The sign-off configuration sets `method=gear trtol=1`. In the whole modulator with the schematic first integrator, trtol 1 raised the cost of the supply bench (30 cycles at tt, one core) from 42 s to 74 s, which the CPU budget of the sign-off has to carry.
+
+## Trapezoids with trtol 1
+
+Both methods decide right with trtol 1, so the cheaper one was looked for once the first integrator
+was drawn. Five benches (comparator, settle, startup, phase_gen, supply) at every corner, nominal
+die, extracted first integrator, KLU, run side by side with only the method changed
+(`signoff sim signoff/dsm2.toml comparator settle startup phase_gen supply --samples 0`):
+
+| figure | gear, trtol 1 | trapezoids, trtol 1 |
+|---|---|---|
+| comparator wrong_decisions, every corner | 0 | 0 |
+| comparator hysteresis_mv, every corner | 1 | 1 |
+| comparator kickback_mv, tt / ff_cold | 10.659 / 12.749 | 10.663 / 12.726 |
+| settle_ns, tt / ss_hot / ss_cold / ff_cold | 140.29 / 184.70 / 170.32 / 109.84 | 140.31 / 184.73 / 170.32 / 109.87 |
+| cm_settle_ns, worst (ss_cold) | 163.76 | 163.69 |
+| start_cycles, tt / ss_hot / ss_cold / ff_cold | 14 / 15 / 16 / 14 | 14 / 15 / 16 / 14 |
+| idd_ua, tt | 357.18 | 357.23 |
+| delay_p1_fall_ns, ss_hot | 6.693 | 6.700 |
+| CPU of the five benches | 10 min 55 s | 9 min 52 s |
+
+Ten cycles of the modulator at tt (the dc deck, extracted first integrator, KLU) took 24.5 s under
+gear and 20.7 s under trapezoids, with 4905 and 3656 accepted time points.
+
+The sign-off now sets `method=trap trtol=1 klu`. The dc bench's wrong_decisions row still watches
+every decision of the modulator at every corner.

@@ -6,14 +6,40 @@ The offset bench fits the x1 steps of the first integrator alone (loaded by inte
 
 | point | run | settings | windows (cycles) | cycles |
 |---|---|---|---|---|
-| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, reltol 1e-4, trtol 7, 10 ns | settle 8, code 0 for 8, then 1 settle and a window at each code: code 1 for 8, codes 2, 4, 8, 16, 31 and -31 for 3 | 49 |
-| 27 C, 1.8 V | 2, at the point | integrator, reltol 5e-4, trtol 7, 10 ns | settle 4 at the code, trimmed 20 | 24 |
-| other temperature or supply | 1, at 27 C and 1.8 V | reltol 1e-4, trtol 7 | settle 4, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 15 |
-| other temperature or supply | 2, at the point | reltol 5e-4, trtol 7 | settle 4 at the code, trimmed 20 | 24 |
-| dc bench | 1, at 27 C and 1.8 V | reltol 1e-4, trtol 7 | as the short run above | 15 |
-| dc bench | 2, at the corner | modulator, default reltol, the header's trtol 1, 10 ns | settle 8 at the code, averaged 256 | 264 |
+| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, trapezoids, reltol 1e-4, trtol 7, 10 ns | settle 4, code 0 for 3, then 1 settle and 3 at each of codes 1, 2, 4, 8, 16, 31 and -31 | 35 |
+| 27 C, 1.8 V | 2, at the point | integrator, trapezoids, reltol 2e-4, trtol 7, 10 ns | settle 4 at the code, trimmed 20 | 24 |
+| other temperature or supply | 1, at 27 C and 1.8 V | as run 1 above | settle 4, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 15 |
+| other temperature or supply | 2, at the point | as run 2 above | settle 4 at the code, trimmed 20 | 24 |
+| dc bench | 1, at 27 C and 1.8 V | as run 1 above | as the short run above | 15 |
+| dc bench | 2, at the corner | modulator, the header's trapezoids and trtol 1, default reltol, 10 ns | settle 8 at the code, averaged 256 | 264 |
+
+Every deck simulates the extracted first integrator (Magic, capacitance only, fingers merged).
+Each run starts from an operating point of its own deck, which sets both CMFBs at their balance
+(doc/notes/offset-start.md).
 
 The code is the nearest integer to minus the code-0 offset over the step, where the step is a line through the offsets of every window against their codes. At a 27 C point every bit weight must be within 3% of its nominal, the step within 2% of vref/1536 and both ranges at least 12 mV, or the bench withholds after_mv. Away from 27 C only code 0 and +-31 are run, so the step and the ranges are checked and the weights are not. At a 27 C point the bench also prints predicted_mv, the offset that run 1 predicts for the chosen code. It agrees with run 2 to some tens of microvolts, which also shows that both runs drew the same mismatch.
+
+## Trapezoids in the offset decks
+
+The offset decks hold no comparator, so the method that the StrongARM needs is not forced on them.
+The offset bench was run at tt on the nominal die with the extracted first integrator and KLU,
+with only the method and reltol of its two runs changed (`signoff sim signoff/dsm2.toml offset
+--corner tt --samples 0`, windows of 8 cycles for codes 0 and 1 as before):
+
+| run 1 | run 2 | offset0 (uV) | fit residual (uV) | trimmed (uV) | ngspice s |
+|---|---|---|---|---|---|
+| gear, 2e-5 | gear, 2e-5 | -42.09 | 1.8 | -41.95 | 320.7 |
+| trapezoids, 2e-5 | trapezoids, 2e-5 | -42.04 | 2.8 | -41.96 | 246.9 |
+| gear, 1e-4 | gear, 5e-4 | -32.08 | 8.0 | -40.68 | 188.3 |
+| trapezoids, 1e-4 | trapezoids, 1e-4 | -42.29 | 1.8 | -40.98 | 162.5 |
+| trapezoids, 1e-4 | trapezoids, 2e-4 | -42.29 | 1.8 | -42.57 | 149.4 |
+
+Both methods at 2e-5 agree to 0.1 uV, so that is taken as the answer. At 1e-4 gear reads the
+offset 10 uV off and trapezoids 0.25 uV off, and the trimmed window under trapezoids at 2e-4 is
+0.6 uV off. The bit weights under trapezoids at 1e-4 are within 0.05% of those at 2e-5. On the
+schematic, the trimmed window under trapezoids at 5e-4 read 64 uV away from its prediction, so
+2e-4 is the loosest setting taken. With a fit residual of about 2 uV, code 0 and code 1 no
+longer need 8 cycles: every window is 3 cycles.
 
 ## Repeatability of one x1 step
 
@@ -50,15 +76,36 @@ With every node started near its operating point, the taps of the reference stri
 | offset less its settled value (uV), current circuit | -3.4 | -5.2 | -2.2 | -0.7 | -0.1 | 0.2 | 0 |
 | fit residual (uV), first circuit | 55.4 | 21.9 | 7.7 | 2.9 | 1.4 | 1.0 | 0.9 |
 
-The residual stops falling at the eighth cycle, so the full trim run settles for 8 cycles before its first window. An offset alone is within a few microvolts after 4 cycles, so the short trim run and the trimmed window settle for 4.
+The residual stops falling at the eighth cycle, so the full trim run settled for 8 cycles before its first window. An offset alone is within a few microvolts after 4 cycles, so the short trim run and the trimmed window settle for 4.
+
+That start held each CMFB at guessed levels, which at 125 C and 1.62 V left x1's common mode settling for some 15 cycles (doc/notes/offset-start.md). From the balance that an operating point gives, 4 cycles of settling before the full trim run's first window read the offset within 4 uV and every bit weight within 0.5% of 8 cycles (tt nominal, and ss_hot samples 1 and 2, extracted, trapezoids), so the full trim run now settles for 4 cycles too, and a 27 C point costs 59 cycles.
 
 ## dc bench
 
 Run 2 of the dc bench starts x1 and x2 at zero and each CMFB near its balance. At tt the 256-cycle triangular average taken from a later first cycle of one 286-cycle run reads an error of -0.022% FS from cycle 0, between -0.009% and -0.046% FS from any even cycle up to 30, with no trend, and x2 peaks at 448 mV in the first ten cycles against 358 to 535 mV later (dc at tt, `make run`, current circuit schematic, before the settle was cut). The loop is in its steady pattern within a few cycles, so the settle is cut from 30 to 8 cycles, which also covers the reference taps.
 
-The same run made one decision against x2 at gear's default reltol of 1e-3: at cycle 73 the comparator gave y low with x2 at +295 mV, after which x2 reached 1.1 V. Rerunning 80 cycles of the same deck with reltol 3e-4 and with 1e-4 gave no wrong decision, and x2 at cycle 73 read +371 and +374 mV. That run was under gear alone. The sign-off now sets trtol 1 beside gear, which the comparator bench showed to decide every input right, so the dc bench keeps the default reltol and prints wrong_decisions over the whole run, which its own row holds at zero (0 at every corner in CI). The offset decks hold no comparator and leave trtol at ngspice's 7. A short trim run at reltol 5e-4 read the offset at tt 1 mV off, so every trim run stays at 1e-4, and only the trimmed window, at one code from its start, runs at 5e-4, where it read within 10 uV of the trim run's prediction.
+The same run made one decision against x2 at gear's default reltol of 1e-3: at cycle 73 the comparator gave y low with x2 at +295 mV, after which x2 reached 1.1 V. Rerunning 80 cycles of the same deck with reltol 3e-4 and with 1e-4 gave no wrong decision, and x2 at cycle 73 read +371 and +374 mV. That run was under gear alone. The sign-off now sets trtol 1 beside gear, which the comparator bench showed to decide every input right, so the dc bench keeps the default reltol and prints wrong_decisions over the whole run, which its own row holds at zero (0 at every corner in CI). The offset decks hold no comparator and leave trtol at ngspice's 7. A short trim run at reltol 5e-4 read the offset at tt 1 mV off, so every trim run stays at 1e-4. The trimmed window, at one code from its start, ran at 5e-4 under gear, and now runs at 2e-4 under trapezoids (above).
 
-## Results on the current circuit
+## Results on the extracted first integrator
+
+Figures from `signoff sim signoff/dsm2.toml offset` (eight samples a corner, extracted first
+integrator, trapezoids, balanced start), with the full trim run still settling 8 cycles; the
+figures of the sign-off itself are in the README.
+
+| row | corner and point | dice with after_mv | worst (mV) | bit weights (steps) | fit residual of run 1 (uV) |
+|---|---|---|---|---|---|
+| offset_trimmed | tt, 27 C, 1.8 V | 8 of 8 | 0.180 | bit 0 1.007 to 1.023, bit 4 15.91 to 15.92 | 2.5 to 3.3 |
+| offset_trimmed | ss_hot, 27 C, 1.8 V | 8 of 8 | 0.200 | bit 0 1.003 to 1.015, bit 4 15.92 to 15.93 | 1.9 to 3.8 |
+| offset_trimmed | ff_cold, 27 C, 1.8 V | 8 of 8 | 0.185 | bit 0 1.015 to 1.024, bit 4 15.90 to 15.91 | 1.8 to 3.5 |
+| offset_range | tt, -40 C, 1.62 V | 8 of 8 | 0.159 | | 1.3 to 2.7 |
+| offset_range | tt, -40 C, 1.98 V | 8 of 8 | 0.161 | | 1.3 to 2.7 |
+| offset_range | tt, 125 C, 1.62 V | 8 of 8 | 0.171 | | 1.3 to 2.7 |
+| offset_range | tt, 125 C, 1.98 V | 8 of 8 | 0.176 | | 1.3 to 2.7 |
+
+The ngspice runs of the 56 points took 95 CPU-minutes beside two dc runs, 8 runs at a time on 8
+cores: about 130 s for a 27 C point (63 cycles) and 80 s for a range point (39 cycles).
+
+## Earlier results, schematic first integrator under gear
 
 Figures are from the schematic (`signoff sim signoff/dsm2.toml offset`, eight samples a corner). The tt points ran before code 0 and code 1 got their 8-cycle windows, with 3-cycle windows throughout (63 cycles at 27 C), and with gear alone in the header. The ss_hot and ff_cold points ran the schedule above (73 cycles), with trtol 1 beside gear in the header, as the sign-off now sets it.
 
@@ -84,7 +131,7 @@ The five dice that were withheld before all give after_mv now:
 
 On the final schedule (ss_hot and ff_cold) every bit weight is within 1.8% of its nominal. With 3-cycle windows at tt, bit 0 of sample 6 read 0.972 steps, 2.8% off, which is why code 0 and code 1 now get 8 cycles.
 
-## Cost
+## Earlier cost, schematic first integrator under gear
 
 Wall seconds of ngspice, one thread, on the shared machine:
 
