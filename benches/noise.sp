@@ -8,6 +8,10 @@
 
 .param ph=2
 
+* ngspice runs no noise analysis under KLU, which the sign-off's options choose: this deck alone
+* goes back to the sparse solver
+.option sparse
+
 vdd VDD 0 {vdd}
 vrs vrs 0 0.6
 rrs vrs vref 100

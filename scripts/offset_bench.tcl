@@ -2,9 +2,9 @@
 source [file join [file dirname [file normalize [info script]]] modulator_run.tcl]
 
 namespace eval offset_run {
-    # From the CMFB's balance (an operating point first) 4 cycles of settling read the offset within
-    # 4 uV and the bit weights within 0.5% of 8 cycles (tt and ss_hot, extracted)
-    variable full_settle_cycles 4
+    # The full trim run settles 8 cycles before its first window: with 4, bit 0 of one ff_cold die
+    # read 1.034 steps against 1.024 with 8 (doc/notes/offset-windows.md)
+    variable full_settle_cycles 8
     variable short_settle_cycles 4
     variable change_cycles 1               ;# after each code change
     variable trimmed_settle_cycles 4

@@ -42,3 +42,7 @@ and settle_ns at ss_hot is 184.7 ns against 185.5 ns before (settle, extracted).
 The same offset bench on the new extraction gives bit weights of 1.004, 2.039, 4.013, 8.029 and
 15.91 steps, a step of 0.394 mV, a fit residual of 8.0 uV, and a trimmed offset of -40.7 uV
 against a predicted -32.1 uV (tt, nominal die, offset, extracted).
+
+What remains: bit 0 reads 1.003 to 1.024 steps over the 24 dice at 27 C (offset, extracted,
+doc/notes/offset-windows.md), within the bench's 3% but not centred. The n side's extra 1.1 fF
+from bit 0's bottom plate to the trim's top plate is where to look next.

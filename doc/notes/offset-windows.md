@@ -6,7 +6,7 @@ The offset bench fits the x1 steps of the first integrator alone (loaded by inte
 
 | point | run | settings | windows (cycles) | cycles |
 |---|---|---|---|---|
-| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, trapezoids, reltol 1e-4, trtol 7, 10 ns | settle 4, code 0 for 3, then 1 settle and 3 at each of codes 1, 2, 4, 8, 16, 31 and -31 | 35 |
+| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, trapezoids, reltol 1e-4, trtol 7, 10 ns | settle 8, code 0 for 3, then 1 settle and 3 at each of codes 1, 2, 4, 8, 16, 31 and -31 | 39 |
 | 27 C, 1.8 V | 2, at the point | integrator, trapezoids, reltol 2e-4, trtol 7, 10 ns | settle 4 at the code, trimmed 20 | 24 |
 | other temperature or supply | 1, at 27 C and 1.8 V | as run 1 above | settle 4, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 15 |
 | other temperature or supply | 2, at the point | as run 2 above | settle 4 at the code, trimmed 20 | 24 |
@@ -78,7 +78,9 @@ With every node started near its operating point, the taps of the reference stri
 
 The residual stops falling at the eighth cycle, so the full trim run settled for 8 cycles before its first window. An offset alone is within a few microvolts after 4 cycles, so the short trim run and the trimmed window settle for 4.
 
-That start held each CMFB at guessed levels, which at 125 C and 1.62 V left x1's common mode settling for some 15 cycles (doc/notes/offset-start.md). From the balance that an operating point gives, 4 cycles of settling before the full trim run's first window read the offset within 4 uV and every bit weight within 0.5% of 8 cycles (tt nominal, and ss_hot samples 1 and 2, extracted, trapezoids), so the full trim run now settles for 4 cycles too, and a 27 C point costs 59 cycles.
+That start held each CMFB at guessed levels, which at 125 C and 1.62 V left x1's common mode settling for some 15 cycles (doc/notes/offset-start.md). From the balance that an operating point gives, 4 cycles of settling before the full trim run's first window read the offset within 4 uV and every bit weight within 0.5% of 8 cycles on three dice (tt nominal, ss_hot samples 1 and 2, extracted, trapezoids). CI of 1be27d2 ran the full trim run with 4 cycles, and bit 0 of ff_cold sample 4 read 1.034 steps, past the bench's 3%, where 8 cycles had read it at 1.024 at most over the eight ff_cold dice. The full trim run settles for 8 cycles again, and a 27 C point costs 63 cycles.
+
+Bit 0 weighs 1.003 to 1.024 steps over the 24 dice of the extracted first integrator (run with 8 cycles of settling, below), against 0.995 to 1.009 on the schematic. In the extraction its unit's bottom plate on the n side is coupled to the trim's top plate by about 1.1 fF more than its own 1.6 fF of fringe, and on the p side by 0.3 fF more (doc/notes/layout-trim-bus-coupling.md); which wiring carries the n side's part was not traced. The bench's 3% bound on each bit is there to find a dead or shorted bit, and it is kept.
 
 ## dc bench
 
