@@ -143,8 +143,8 @@ proc modulator_run::extracted_integrator {files} {
 #             header's
 #   save      optional, more vectors to keep
 #   extra     optional, more lines before .end
-# With a start, a dict of the operating point's vbn and VCMO, the deck is the transient; without
-# one it is the operating-point deck that finds them.
+# With a start, a dict of the operating point's vbn, VCMO and VREFMID, the deck is the transient;
+# without one it is the operating-point deck that finds them.
 proc modulator_run::deck {title point temp vdd vin schedule settings {start ""}} {
     variable root
     variable period
@@ -226,16 +226,17 @@ proc modulator_run::deck {title point temp vdd vin schedule settings {start ""}}
         error "unknown circuit '$circuit'"
     }
     if {$start eq ""} {
-        lappend lines "cdout dout 0 20f" "" ".control" "op" "print v(xdut.vbn) v(xdut.VCMO)" ".endc" ".end"
+        lappend lines "cdout dout 0 20f" "" ".control" "op" "print v(xdut.vbn) v(xdut.VCMO) v(xdut.VREFMID)" ".endc" ".end"
         return "[join $lines \n]\n"
     }
-    foreach key {vbn vcmo} {
+    foreach key {vbn vcmo vrefmid} {
         if {![dict exists $start $key] || ![measure::is_number [dict get $start $key]]} {
             error "the start has no $key"
         }
     }
     set vbn [format %.6g [dict get $start vbn]]
     set vcmo [format %.6g [dict get $start vcmo]]
+    set vrefmid [format %.6g [dict get $start vrefmid]]
     # Each CMFB starts at its balance: cmctrl and the refresh capacitors' tops at the vbn bias,
     # their bottoms at VCMO, both read from the operating point at this corner. With guessed
     # levels x1's common mode fell 0.43 V in the first phase and took some 15 cycles to return at
@@ -252,10 +253,10 @@ proc modulator_run::deck {title point temp vdd vin schedule settings {start ""}}
         lappend lines ".ic v(xdut.$stage.cmc)=$vbn v(${cmfb}topp)=$vbn v(${cmfb}topn)=$vbn" \
             ".ic v(${cmfb}botp)=$vcmo v(${cmfb}botn)=$vcmo"
     }
-    # Each summing node starts at VREFMID, half the 0.6 V reference, where phase 1 leaves the input
-    # capacitors' top plates.
+    # Each summing node starts at VREFMID from the same operating point, where phase 1 leaves the
+    # input capacitors' top plates.
     foreach stage {xi1 xi2} {
-        lappend lines ".ic v(xdut.$stage.sp)=0.3 v(xdut.$stage.sn)=0.3"
+        lappend lines ".ic v(xdut.$stage.sp)=$vrefmid v(xdut.$stage.sn)=$vrefmid"
     }
     lappend lines ""
 
@@ -331,10 +332,10 @@ proc modulator_run::run_deck {folder name text temp} {
     return $text
 }
 
-# vbn and VCMO as the operating-point deck printed them
+# vbn, VCMO and VREFMID as the operating-point deck printed them
 proc modulator_run::start_levels {text name} {
     set start [dict create]
-    foreach {key node} {vbn vbn vcmo vcmo} {
+    foreach {key node} {vbn vbn vcmo vcmo vrefmid vrefmid} {
         set found [regexp -all -inline -line -nocase "^v\\(xdut\\.$node\\)\\s*=\\s*(\\S+)\\s*\$" $text]
         if {[llength $found] != 2 || ![measure::is_number [lindex $found 1]]} {
             error "$name printed no single value of v(xdut.$node)"
@@ -344,8 +345,8 @@ proc modulator_run::start_levels {text name} {
     return $start
 }
 
-# An operating point first gives the CMFB's balance at the point, then the transient runs from
-# it. The run fails on any ngspice error, on a missing measure, and when the analysis ran at
+# An operating point first gives the CMFBs' balance and VREFMID at the point, then the transient
+# runs from them. The run fails on any ngspice error, on a missing measure, and when the analysis ran at
 # another temperature or supply than asked.
 proc modulator_run::simulate {point name title temp vdd vin schedule settings} {
     variable cycles_run

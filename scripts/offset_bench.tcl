@@ -11,7 +11,8 @@ namespace eval offset_run {
     variable trimmed_cycles 20             ;# the trimmed offset row's window
 
     # Windows {code cycles}. Under trapezoidal integration at reltol 1e-4 the trim run's fit
-    # residual is about 2 uV at the input, so 3 steps a code weigh bit 0 well within its 3% (12 uV).
+    # residual is 2 to 4 uV at the input, against the 12 uV (3%) that bit 0 may be off; bit 0
+    # reads 1.003 to 1.024 steps over the 24 dice of the extraction.
     variable full_windows {{0 3} {1 3} {2 3} {4 3} {8 3} {16 3} {31 3} {-31 3}}
     variable short_windows {{0 3} {31 3} {-31 3}}
 

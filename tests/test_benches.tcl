@@ -164,7 +164,7 @@ test bench_deck_overrides {
     set point [dict create folder [scratch_folder] header /header.spice temp 125 vdd 1.62 netlist [list $cells]]
     set schedule [full_schedule]
     set cycles [modulator_run::schedule_cycles $schedule]
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 7e-9 reltol 2e-4 trtol 7} {vbn 0.62 vcmo 0.91}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 7e-9 reltol 2e-4 trtol 7} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
     set lines [split $deck \n]
     expect_equal [lrange $lines 0 6] [list {* title} {.include "/header.spice"} {.option reltol=2e-4} {.option trtol=7} {.temp 27} {.param vdd=1.8} ".include \"$cells\""] "deck head"
     set measured 0
@@ -186,7 +186,7 @@ test bench_deck_overrides {
     if {![regexp -line {^xdut .* integrator_stage$} $deck]} {
         error "the integrator deck holds no integrator_stage"
     }
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit modulator max_step 10e-9} {vbn 0.62 vcmo 0.91}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit modulator max_step 10e-9} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
     if {[regexp -line {^\.option} $deck]} {
         error "a deck without reltol sets options of its own"
     }
@@ -198,12 +198,12 @@ test bench_deck_overrides {
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 reltol x}} "*reltol*"
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 trtol 0}} "*trtol*"
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit loop max_step 1e-8}} "*unknown circuit*"
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 trtol 7 method trap} {vbn 0.62 vcmo 0.91}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 trtol 7 method trap} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
     expect_equal [lrange [split $deck \n] 2 3] {{.option trtol=7} {.option method=trap}} "trapezoids after the header"
     foreach circuit {integrator modulator} {
-        set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule [list circuit $circuit max_step 1e-8] {vbn 0.62 vcmo 0.91}]
+        set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule [list circuit $circuit max_step 1e-8] {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
         foreach stage {xi1 xi2} {
-            if {![regexp -line "^\\.ic v\\(xdut\\.$stage\\.sp\\)=0\\.3 v\\(xdut\\.$stage\\.sn\\)=0\\.3\$" $deck]} {
+            if {![regexp -line "^\\.ic v\\(xdut\\.$stage\\.sp\\)=0\\.298 v\\(xdut\\.$stage\\.sn\\)=0\\.298\$" $deck]} {
                 error "the $circuit deck does not start $stage's summing nodes at VREFMID"
             }
         }
@@ -211,32 +211,36 @@ test bench_deck_overrides {
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 method euler}} "*neither gear nor trap*"
 
     # the CMFB starts from the levels given, and without them the deck is the operating point
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
     if {![regexp -line {^\.ic v\(xdut\.xi1\.cmc\)=0\.62 v\(xdut\.xi1\.xcmfb\.topp\)=0\.62 v\(xdut\.xi1\.xcmfb\.topn\)=0\.62$} $deck] ||
         ![regexp -line {^\.ic v\(xdut\.xi2\.xcmfb\.botp\)=0\.91 v\(xdut\.xi2\.xcmfb\.botn\)=0\.91$} $deck]} {
         error "the CMFB does not start from the levels given"
     }
     set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}]
     if {[regexp -line {^\.tran} $deck] || [regexp -line {^\.ic} $deck] || ![regexp -line {^op$} $deck] ||
-        ![regexp -line {^print v\(xdut\.vbn\) v\(xdut\.VCMO\)$} $deck]} {
+        ![regexp -line {^print v\(xdut\.vbn\) v\(xdut\.VCMO\) v\(xdut\.VREFMID\)$} $deck]} {
         error "the deck without a start is not the operating point"
     }
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62}} "*no vcmo*"
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn x vcmo 0.9}} "*no vbn*"
+    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.9}} "*no vrefmid*"
 }
 
-# vbn and VCMO are read from the operating point's print, in either case, and a missing,
-# doubled or garbled value fails.
+# vbn, VCMO and VREFMID are read from the operating point's print, in either case and any
+# order, and a missing, doubled or garbled value fails.
 test bench_start_levels {
-    set start [modulator_run::start_levels "v(xdut.vbn) = 6.123000e-01\nv(xdut.vcmo) = 9.100000e-01\n" op]
+    set start [modulator_run::start_levels "v(xdut.vbn) = 6.123000e-01\nv(xdut.vcmo) = 9.100000e-01\nv(xdut.vrefmid) = 2.99e-01\n" op]
     expect_near [dict get $start vbn] 0.6123 1e-9 "vbn"
     expect_near [dict get $start vcmo] 0.91 1e-9 "VCMO"
-    set start [modulator_run::start_levels "V(XDUT.VCMO) = 0.8\nv(xdut.vbn) = 0.5\n" op]
+    expect_near [dict get $start vrefmid] 0.299 1e-9 "VREFMID"
+    set start [modulator_run::start_levels "V(XDUT.VREFMID) = 0.3\nV(XDUT.VCMO) = 0.8\nv(xdut.vbn) = 0.5\n" op]
     expect_near [dict get $start vbn] 0.5 1e-9 "vbn after VCMO"
     expect_near [dict get $start vcmo] 0.8 1e-9 "VCMO before vbn"
-    expect_error {modulator_run::start_levels "v(xdut.vbn) = 0.6\n" op} "*v(xdut.vcmo)*"
-    expect_error {modulator_run::start_levels "v(xdut.vbn) = 0.6\nv(xdut.vbn) = 0.7\nv(xdut.vcmo) = 0.9\n" op} "*v(xdut.vbn)*"
-    expect_error {modulator_run::start_levels "v(xdut.vbn) = nan\nv(xdut.vcmo) = 0.9\n" op} "*v(xdut.vbn)*"
+    expect_near [dict get $start vrefmid] 0.3 1e-9 "VREFMID first"
+    expect_error {modulator_run::start_levels "v(xdut.vbn) = 0.6\nv(xdut.vrefmid) = 0.3\n" op} "*v(xdut.vcmo)*"
+    expect_error {modulator_run::start_levels "v(xdut.vbn) = 0.6\nv(xdut.vcmo) = 0.9\n" op} "*v(xdut.vrefmid)*"
+    expect_error {modulator_run::start_levels "v(xdut.vbn) = 0.6\nv(xdut.vbn) = 0.7\nv(xdut.vcmo) = 0.9\nv(xdut.vrefmid) = 0.3\n" op} "*v(xdut.vbn)*"
+    expect_error {modulator_run::start_levels "v(xdut.vbn) = nan\nv(xdut.vcmo) = 0.9\nv(xdut.vrefmid) = 0.3\n" op} "*v(xdut.vbn)*"
 }
 
 # The full trim run has every bit alone and the short one code 0 and +-31 only, each after a settle.
@@ -288,7 +292,7 @@ proc fake_ngspice {mode} {
     set folder [file join [scratch_folder] fake_$mode]
     write_file [file join $folder ngspice] [string map [list MODE $mode] {#!/bin/sh
 case "$2" in
-  *_op.sp) case MODE in status|error|hot) ;; *) echo "Doing analysis at TEMP = 27.000000"; echo "v(xdut.vbn) = 6.0e-01"; echo "v(xdut.vcmo) = 9.0e-01"; exit 0 ;; esac ;;
+  *_op.sp) case MODE in status|error|hot) ;; *) echo "Doing analysis at TEMP = 27.000000"; echo "v(xdut.vbn) = 6.0e-01"; echo "v(xdut.vcmo) = 9.0e-01"; echo "v(xdut.vrefmid) = 3.0e-01"; exit 0 ;; esac ;;
 esac
 case MODE in
   status) echo "Doing analysis at TEMP = 27.000000"; exit 1 ;;
@@ -364,12 +368,12 @@ test bench_deck_first_integrator {
     set extracted [write_file [file join $folder cells_extracted.spice] ".subckt integrator1 a b\n.ends integrator1\n"]
     set schedule [full_schedule]
     set point [dict create folder $folder header /header.spice temp 27 vdd 1.8 netlist [list $schematic]]
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
     if {![regexp -line {v\(xdut\.xi1\.xcmfb\.topp\)} $deck]} {
         error "the schematic CMFB plates are not under their hierarchical names"
     }
     dict set point netlist [list $schematic $extracted]
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91}]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
     if {![regexp -line {v\(xdut\.xi1\.xcmfb_topp\)} $deck] || ![regexp -line {v\(xdut\.xi2\.xcmfb\.topp\)} $deck]} {
         error "the CMFB plates are not named for the extraction of the first integrator alone"
     }

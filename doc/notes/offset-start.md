@@ -32,9 +32,10 @@ about -10 mV, a wrong leak moves A and so the offset.
 ## Fix
 
 Each run of the offset and dc benches now runs an operating point of the same deck first
-(scripts/modulator_run.tcl, `deck` without a start), reads vbn and VCMO from it, and starts both
-CMFBs at that balance. The summing nodes start at VREFMID, 0.3 V. The operating point costs about
-two seconds a run.
+(scripts/modulator_run.tcl, `deck` without a start), reads vbn, VCMO and VREFMID from it, starts
+both CMFBs at that balance and the summing nodes at VREFMID. The operating point costs about two
+seconds a run. The table's runs started the summing nodes at a fixed 0.3 V; with VREFMID from the
+operating point (0.299 V) the same two dice read 0.141 and 0.139 mV.
 
 | start | settle before the window | after_mv, samples 1 and 2 | fit residual of run 1 (uV) |
 |---|---|---|---|
