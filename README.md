@@ -21,7 +21,7 @@ The loop is the Boser-Wooley arrangement of two delaying integrators, a1 = a2 = 
 
 The first integrator is drawn (layout/integrator1.tcl) and passes DRC in KLayout and Magic and LVS in netgen. Every bench that includes it (settle, startup, supply, and the offset and dc command benches) simulates Magic's extraction with capacitance only, each transistor's fingers merged into one device (scripts/merge_extracted.tcl). The loop and noise benches build the first integrator from its schematic pieces with the extracted wiring lumped beside them (benches/include/int1_wiring.spice). signoff labels every row "met on the schematic", because the other blocks of each bench are not drawn; the column below says what each bench simulates.
 
-The figures are from the sign-off in CI (.ci/run in a fresh clone of 353fc18 beside the shared folder). Limits are the specification's; the project's own rows (phase generator, comparator, wrong decisions) are in signoff/dsm2.toml.
+The figures are from the sign-off in CI (.ci/run in a fresh clone of 4d6e110 beside the shared folder). Limits are the specification's; the project's own rows (phase generator, comparator, wrong decisions) are in signoff/dsm2.toml.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | first integrator |
 |---|---|---|---|---|---|---|
@@ -30,20 +30,20 @@ The figures are from the sign-off in CI (.ci/run in a fresh clone of 353fc18 bes
 | pm_int1 (deg) | at least 55 | 67.7 | 66.8 | 66.3 | 68.3 | schematic pieces, lumped wiring |
 | pm_int2 (deg) | at least 55 | 70.7 | 70.1 | 69.7 | 71.1 | (not in the bench) |
 | startup (cycles) | at most 20 | 14 | 15 | 16 | 14 | extracted |
-| dc_typical, dc_corners (% FS) | at most 1 | 0.0113 | 0.0482 | 0.0432 | 0.0072 | extracted |
+| dc_typical, dc_corners (% FS) | at most 1 | 0.0113 | 0.0482 | 0.0191 | 0.0072 | extracted |
 | dc_wrong_decisions | 0 | 0 | 0 | 0 | 0 | extracted |
 | supply_typical (uA) | at most 500 | 357.2 | | | | extracted |
 | noise_inband (uVrms, stretch, estimate) | at most 25 | 30.3 | 32.8 | 26.9 | 28.0 | schematic pieces, lumped wiring |
 
-The offset bench (extracted first integrator, eight mismatch samples a corner) gives after_mv on every die. offset_trimmed is at most 0.180 mV at tt, 0.200 mV at ss_hot and 0.185 mV at ff_cold, so the worst die (ss_hot sample 8) leaves 0.100 mV of the 0.3 mV limit. offset_range is at most 0.176 mV (tt, 125 C, 1.98 V, sample 8), a margin of 1.32 mV. The offset before trim reaches 4.01 mV (ff_cold sample 4). The crossings beyond the sign-off corners are in doc/crossings.md (run on the schematic first integrator). Rows that are missed, and parts not built yet, are listed with their best figures in signoff/pending, which `make test` prints at its end.
+The offset bench (extracted first integrator, eight mismatch samples a corner) gives after_mv on every die. offset_trimmed is at most 0.179 mV at tt, 0.200 mV at ss_hot and 0.185 mV at ff_cold, so the worst die (ss_hot sample 8) leaves 0.100 mV of the 0.3 mV limit. offset_range is at most 0.176 mV (tt, 125 C, 1.98 V, sample 8), a margin of 1.32 mV. The offset before trim reaches 4.01 mV (ff_cold sample 4). The crossings beyond the sign-off corners are in doc/crossings.md (run on the schematic first integrator). Rows that are missed, and parts not built yet, are listed with their best figures in signoff/pending, which `make test` prints at its end.
 
 ## Run time
 
 The whole sign-off integrates by trapezoids with trtol 1, which the comparator needs, and solves with KLU (doc/notes/integration-method.md, doc/notes/solver-klu.md). The offset decks, which hold no comparator, leave trtol at 7 and set reltol 1e-4 for the trim runs and 2e-4 for the trimmed window (doc/notes/offset-windows.md). The noise deck goes back to the sparse solver, as ngspice runs no noise analysis under KLU. Every offset and dc run starts from an operating point of its own deck (doc/notes/offset-start.md).
 
-From the ngspice times of the CI of 353fc18, 8 runs at a time on 8 cores, each including its operating point: a cycle of the first integrator stage costs about 2.2 s at tt and 1.9 s at the ff_cold process (27 C, 1.8 V, reltol 1e-4), and 1.7 s at reltol 2e-4; a cycle of the modulator costs 1.77 s at tt and 1.79 s at ff_cold (dc run 2, default reltol, 10 ns largest step).
+From the ngspice times of the CI of 4d6e110, 8 runs at a time on 8 cores, each including its operating point: a cycle of the first integrator stage costs about 2.2 s at tt and 2.25 s at the ff_cold process (27 C, 1.8 V, reltol 1e-4), and about 1.7 s at reltol 2e-4; a cycle of the modulator costs 1.77 s at tt and 1.89 s at ff_cold (dc run 2, default reltol, 10 ns largest step).
 
-That CI took 139.8 CPU-minutes and 1333 s of wall time on 8 cores. The offset bench took 89.5 CPU-minutes of ngspice over its 56 points and the dc bench 33.3 over its 4 corners, and the longest single run was dc run 2 at ss_cold, 484 s.
+That CI took 145.0 CPU-minutes and 1423 s of wall time on 8 cores. The offset bench took 94.4 CPU-minutes of ngspice over its 56 points and the dc bench 33.3 over its 4 corners, and the longest single run was dc run 2 at ff_cold, 498 s.
 
 ## Commands
 
