@@ -43,7 +43,7 @@ The whole sign-off integrates by trapezoids with trtol 1, which the comparator n
 
 From the ngspice times of the CI of 4d6e110, 8 runs at a time on 8 cores, each including its operating point: a cycle of the first integrator stage costs about 2.2 s at tt and 2.25 s at the ff_cold process (27 C, 1.8 V, reltol 1e-4), and about 1.7 s at reltol 2e-4; a cycle of the modulator costs 1.77 s at tt and 1.89 s at ff_cold (dc run 2, default reltol, 10 ns largest step).
 
-That CI took 145.0 CPU-minutes and 1423 s of wall time on 8 cores. The offset bench took 94.4 CPU-minutes of ngspice over its 56 points and the dc bench 33.3 over its 4 corners, and the longest single run was dc run 2 at ff_cold, 498 s.
+That CI took 145.0 CPU-minutes and 1423 s of wall time on 8 cores. The same benches took 139.8 (353fc18), 142.5 (78a7709) and 160.8 CPU-minutes (2eaa12f, whose code is that of 4d6e110, with the offset bench at 105.8 against 94.4), each run alone in a fresh clone on this machine, so the 150 CPU-minutes are not met with margin; signoff/pending keeps the row open. The offset bench took 94.4 CPU-minutes of ngspice over its 56 points and the dc bench 33.3 over its 4 corners, and the longest single run was dc run 2 at ff_cold, 498 s.
 
 ## Commands
 
