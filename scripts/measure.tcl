@@ -334,15 +334,17 @@ proc measure::offset_fit_windows {windows} {
         error "offset fit needs at least one window"
     }
     set varying 0
+    set total 0
     foreach window $windows {
         lassign $window samples bits reference
         set steps [llength $bits]
         if {[llength $samples] != $steps + 1} {
             error "offset fit needs one more x1 sample than bits, got [llength $samples] samples and $steps bits"
         }
-        if {$steps < 3} {
-            error "offset fit needs at least three steps, got $steps"
+        if {$steps < 2} {
+            error "offset fit needs at least two steps a window, got $steps"
         }
+        incr total $steps
         require_numbers $samples "x1 samples"
         require_numbers [list $reference] "reference"
         foreach bit $bits {
@@ -359,6 +361,10 @@ proc measure::offset_fit_windows {windows} {
     }
     if {!$varying} {
         error "the bits are constant over the window, so the reference step is undetermined"
+    }
+    # an A for each window, then B and g, with a step to spare
+    if {$total < $count + 3} {
+        error "offset fit needs at least [expr {$count + 3}] steps over $count windows, got $total"
     }
 
     # NORMAL EQUATIONS

@@ -102,6 +102,28 @@ test offset_fit_leak {
     }
 }
 
+# Windows of two steps, as the trim run's larger bits have, share B and the leak with a longer
+# window, in either order.
+test offset_fit_two_step_windows {
+    set offsets {1.2e-3 -0.8e-3 4.1e-3}
+    set windows [leaky_windows $offsets 2e-4]
+    set short {}
+    foreach window $windows index {0 1 2} {
+        lassign $window samples bits reference
+        if {$index == 0} {
+            lappend short $window
+        } else {
+            lappend short [list [lrange $samples 0 2] [lrange $bits 0 1] $reference]
+        }
+    }
+    foreach order [list $short [lreverse $short]] expected [list $offsets [lreverse $offsets]] {
+        foreach fit [measure::offset_fit_windows $order] offset $expected {
+            expect_near [dict get $fit offset] $offset 1e-7 "offset $offset from a two-step window"
+            expect_near [dict get $fit B] 0.3 1e-5 "B"
+        }
+    }
+}
+
 # The same windows fitted one by one without the leak are off by tens of microvolts,
 # which is what the shared leak removes.
 test offset_fit_leak_matters {
@@ -136,7 +158,8 @@ test offset_fit_windows_garbled {
     lassign [lindex $windows 1] samples bits reference
     expect_error {measure::offset_fit_windows [list [lindex $windows 0] [list [lrange $samples 0 end-1] $bits $reference]]} "*one more x1 sample*"
     expect_error {measure::offset_fit_windows [list [lindex $windows 0] [list [lreplace $samples 3 3 x] $bits $reference]]} "*not a finite number*"
-    expect_error {measure::offset_fit_windows [list [lindex $windows 0] [list [lrange $samples 0 2] [lrange $bits 0 1] $reference]]} "*at least three steps*"
+    expect_error {measure::offset_fit_windows [list [lindex $windows 0] [list [lrange $samples 0 1] [lrange $bits 0 0] $reference]]} "*at least two steps a window*"
+    expect_error {measure::offset_fit_windows [list [list [lrange $samples 0 2] [lrange $bits 0 1] $reference]]} "*at least 4 steps over 1 windows*"
     expect_error {measure::offset_fit_windows {}} "*at least one window*"
 }
 

@@ -6,12 +6,12 @@ The offset bench fits the x1 steps of the first integrator alone (loaded by inte
 
 | point | run | settings | windows (cycles) | cycles |
 |---|---|---|---|---|
-| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, trapezoids, reltol 1e-4, trtol 7, 10 ns | settle 8, code 0 for 3, then 1 settle and 3 at each of codes 1, 2, 4, 8, 16, 31 and -31 | 39 |
-| 27 C, 1.8 V | 2, at the point | integrator, trapezoids, reltol 2e-4, trtol 7, 10 ns | settle 4 at the code, trimmed 20 | 24 |
-| other temperature or supply | 1, at 27 C and 1.8 V | as run 1 above | settle 4, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 15 |
-| other temperature or supply | 2, at the point | as run 2 above | settle 4 at the code, trimmed 20 | 24 |
-| dc bench | 1, at 27 C and 1.8 V | as run 1 above | as the short run above | 15 |
-| dc bench | 2, at the corner | modulator, the header's trapezoids and trtol 1, default reltol, 10 ns | settle 8 at the code, averaged 256 | 264 |
+| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, trapezoids, reltol 1e-4, trtol 7, chgtol 3e-13, 10 ns | settle 8, code 0 for 3, then 1 settle and 3 at code 1, then 1 settle and 2 at each of codes 2, 4, 8, 16, 31 and -31 | 33 |
+| 27 C, 1.8 V | 2, at the point | as run 1 | settle 4 at the code, trimmed 20 | 24 |
+| other temperature or supply | 1, at 27 C and 1.8 V | as run 1 above | settle 4, code 0 for 3, then 1 settle and 2 at +31 and at -31 | 13 |
+| other temperature or supply | 2, at the point | as run 1 above | settle 4 at the code, trimmed 20 | 24 |
+| dc bench | 1, at 27 C and 1.8 V | as run 1 above | as the short run above | 13 |
+| dc bench | 2, at the corner | modulator, the header's trapezoids and trtol 1, default reltol and charge floor, 10 ns | settle 8 at the code, averaged 256 | 264 |
 
 Every deck simulates the extracted first integrator (Magic, capacitance only, fingers merged).
 Each run starts from an operating point of its own deck, which sets both CMFBs at their balance
@@ -105,7 +105,9 @@ figures of the sign-off itself are in the README.
 | offset_range | tt, 125 C, 1.98 V | 8 of 8 | 0.176 | | 1.3 to 2.7 |
 
 The ngspice runs of the 56 points took 95 CPU-minutes beside two dc runs, 8 runs at a time on 8
-cores: about 130 s for a 27 C point (63 cycles) and 80 s for a range point (39 cycles).
+cores: about 130 s for a 27 C point (63 cycles) and 80 s for a range point (39 cycles). That was
+the schedule and settings before the charge floor below, on a faster machine than the one of the
+next section.
 
 ## Earlier results, schematic first integrator under gear
 
@@ -148,3 +150,52 @@ Wall seconds of ngspice, one thread, on the shared machine:
 | modulator, ff, -40 C, 1.98 V, reltol 3e-4, gear and trtol 1 | 3.3 (12 cycles) |
 
 A 27 C point of the final schedule costs 73 cycles (190 s at tt, 300 s at ss_hot and ff_cold with trtol 1) and a range point 39 cycles (104 s at tt). The 56 points of the offset bench then take about 160 CPU-minutes (8 x 190 s, 16 x 300 s and 32 x 104 s), against a budget of about 50. Even with every window at its least (3 cycles) the bench needs about 2300 cycles, which at 2.6 s a cycle is 100 CPU-minutes, so the budget cannot be met at this cost a cycle by shorter windows alone. A cheaper cycle of the first integrator stage (fewer devices, or a looser reltol for the trimmed and range runs, whose figures need only about 10 uV) is what remains.
+
+## Charge floor
+
+On a machine about three times slower than the one above (a cycle of the first integrator stage at
+tt took 7.6 s, one run alone), the offset bench alone would take some 280 CPU-minutes. ngspice's
+truncation-error control takes the larger of reltol times a capacitor's charge and chgtol, 0.01 pC
+by default. Raising that floor, so that the control stops watching charges below it, removed most
+of the stage's time points (below), so most of them were spent on charges under a picocoulomb,
+such as the switches' gates and junctions at each edge; Cs1 and Ci1 hold about 1 pC. Six cycles of the stage at tt
+(nominal die, extracted first integrator, trapezoids, reltol 1e-4), counted in Newton iterations,
+with x1's differential sample at the end of cycle 5 against reltol 2e-5 at the default floor:
+
+| chgtol (C) | reltol | iterations | time points | x1 less the reference (uV) |
+|---|---|---|---|---|
+| 1e-14 (default) | 2e-5 | 19623 | 5575 | 0 |
+| 1e-14 (default) | 1e-4 | 12596 | 3336 | 1.8 |
+| 3e-14 | 1e-4 | 9785 | 2485 | |
+| 1e-13 | 1e-4 | 8967 | 1820 | |
+| 3e-13 | 1e-4 | 7005 | 1374 | -19 |
+| 3e-13 | 2e-4 | 5258 | 1128 | -71 |
+| 1e-12 | 1e-4 | 4363 | 983 | -24 |
+| 1e-12 | 2e-4 | 3633 | 817 | 144 |
+| 1e-11 | 1e-4 | 3220 | 631 | 110 |
+
+A raised iteration limit (itl4 40) changed nothing, so the rejected points are truncation-error
+rejections, not failed Newton loops. The bench's own figures on the nominal die at tt
+(`signoff sim signoff/dsm2.toml offset --corner tt --samples 0`, windows as before unless said):
+
+| run 1 | run 2 | offset0 (uV) | bit 0 (steps) | fit residual (uV) | trimmed (uV) |
+|---|---|---|---|---|---|
+| reltol 2e-5, default floor (reference, above) | reltol 2e-5 | -42.04 | | | -41.96 |
+| 1e-4, default floor | 2e-4, default floor | -42.17 | 1.016 | 2.8 | -42.52 |
+| 1e-4, chgtol 1e-13 | 2e-4, chgtol 1e-13 | -41.66 | 1.016 | 3.6 | -42.89 |
+| 1e-4, chgtol 3e-13 | 1e-4, chgtol 3e-13 | -42.01 | 0.998 | 3.4 | -42.80 |
+| 1e-4, chgtol 1e-12 | 1e-4, chgtol 1e-12 | -35.66 | 1.012 | 7.1 | -35.50 |
+| 1e-4, chgtol 3e-13, windows of 2 cycles above bit 0 | 2e-4, chgtol 3e-13 | -41.97 | 0.998 | 3.1 | -50.94 |
+
+A floor of 1e-12 reads the offset 6 uV off and doubles the fit residual, and reltol 2e-4 under a
+raised floor reads the trimmed window 9 uV off, so both runs now take chgtol 3e-13 at reltol 1e-4.
+They cost about 0.56 of the default floor's iterations a cycle. Bit 0 read 0.998 to 1.016 steps
+across these settings, so code 0 and code 1 keep windows of 3 cycles, and the other bits, whose
+3% is 2 to 16 times larger, get 2 cycles. The fit takes windows of two steps once the windows
+together hold a step more than their unknowns (each window's A, then B and the leak).
+
+The same floor cannot go into the modulator decks. With chgtol 1e-13 in the header the comparator
+bench at tt decided 8 of its inputs wrong and read a hysteresis of -59 mV, and with 1e-12 the dc
+bench's modulator run at tt made 15 decisions against the sign of x2. The StrongARM's regeneration
+moves charges of some 10 fC, which the raised floor stops watching. The dc bench's run 2 and the
+deck benches keep ngspice's floor.
