@@ -29,9 +29,9 @@ deps:
 
 # SCHEMATICS
 
-# Every leaf schematic and symbol is typed out by its generator under scripts/cells. trim_array
-# places the tgate symbols, so they are typed out first.
-GENERATED_CELLS := tgate bias_gen ota_folded1 ota_folded2 cmfb_sc ref_ladder strongarm trim_array phase_gen
+# The leaf cells are drawn in xschem, except the two regular arrays, which are typed out with
+# their symbols by their generators under scripts/cells. trim_array places the drawn tgate symbols.
+GENERATED_CELLS := ref_ladder trim_array
 
 schematics:
 	@for cell in $(GENERATED_CELLS); do echo "tclsh scripts/cells/$$cell.tcl"; tclsh scripts/cells/$$cell.tcl || exit 1; done

@@ -1,25 +1,29 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/cells/tgate.tcl, do not edit} -400 -700 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=a}
-C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=b}
-C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=en}
-C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=enb}
-C {devices/iopin.sym} -400 -520 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=VSS}
+T {TRANSMISSION GATE} -160 -220 0 0 0.4 0.4 {}
+T {4 fingers of the 2 um unit switch} -160 120 0 0 0.2 0.2 {}
+T {W as the nfet, so the gate feedthrough cancels} 300 120 0 0 0.2 0.2 {}
+N -120 -80 20 -80 {}
+N 20 -80 380 -80 {}
+N 20 -80 20 -30 {}
+N 380 -80 380 -30 {}
+N 20 80 380 80 {}
+N 380 80 520 80 {}
+N 20 30 20 80 {}
+N 380 30 380 80 {}
+N -120 0 -20 0 {}
+N 420 0 520 0 {}
+N 20 0 140 0 {}
+N 260 0 380 0 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=b}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=en}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {4 fingers of the 2 um unit switch} 60 -20 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l5 lab=b}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l6 lab=a}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l7 lab=enb}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l8 lab=VDD}
-T {W as the nfet, so the gate feedthrough cancels} 660 -20 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 1 {name=M2 L=0.15 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/iopin.sym} -120 -80 2 0 {name=p1 lab=a}
+C {devices/iopin.sym} 520 80 0 0 {name=p2 lab=b}
+C {devices/ipin.sym} -120 0 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} 520 0 0 1 {name=p4 lab=enb}
+C {devices/iopin.sym} 260 0 2 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} 140 0 0 0 {name=p6 lab=VSS}

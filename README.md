@@ -63,11 +63,11 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics and symbols, netlisted into build/netlist |
+| xschem/ | leaf cells as drawn xschem schematics and their symbols, netlisted into build/netlist (the regular arrays trim_array and ref_ladder are typed out by scripts/cells) |
 | spice/ | hand-written levels above them: integrator1, integrator2, modulator and the MIM unit bank |
 | layout/ | the Magic script of the first integrator and the script of its picture |
 | benches/ | ngspice decks of the sign-off benches, with shared bench sources and DC paths in benches/include |
-| scripts/ | Tcl measurement procs, the post scripts of the decks and the offset and dc command benches |
+| scripts/ | Tcl measurement procs, the post scripts of the decks, the offset and dc command benches and the generators of the two regular arrays (scripts/cells) |
 | tests/ | tests of the measurement scripts (tests/run.tcl) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (the modulator, the drawn first integrator), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
