@@ -35,6 +35,8 @@ The figures are from the sign-off in CI (.ci/run in a fresh clone of 4d6e110 bes
 | supply_typical (uA) | at most 500 | 357.2 | | | | extracted |
 | noise_inband (uVrms, stretch, estimate) | at most 25 | 30.3 | 32.8 | 26.9 | 28.0 | schematic pieces, lumped wiring |
 
+Every row of both configurations, with its margin and the run that made it, is in the datasheet (doc/datasheet.md).
+
 The offset bench (extracted first integrator, eight mismatch samples a corner) gives after_mv on every die. offset_trimmed is at most 0.179 mV at tt, 0.200 mV at ss_hot and 0.185 mV at ff_cold, so the worst die (ss_hot sample 8) leaves 0.100 mV of the 0.3 mV limit. offset_range is at most 0.176 mV (tt, 125 C, 1.98 V, sample 8), a margin of 1.32 mV. The offset before trim reaches 4.01 mV (ff_cold sample 4). The crossings beyond the sign-off corners are in doc/crossings.md (run on the schematic first integrator). Rows that are missed, and parts not built yet, are listed with their best figures in signoff/pending, which `make test` prints at its end.
 
 ## Run time

@@ -1,0 +1,176 @@
+# pepsigma datasheet
+
+pepsigma is a second-order, single-bit, switched-capacitor delta-sigma modulator with a 6-bit offset trim, delivered as a hard macro on SKY130 for the telemetry ADC of a power-management chip. It converts a differential input of up to +-0.6 V into a 2 MHz bitstream, whose triangular average over 256 cycles is the input to within 1% of full scale. Its main figure is the input offset after a production trim at 27 C. The loop is the Boser-Wooley arrangement of two delaying integrators with a1 = a2 = 0.5, so the noise transfer is (1 - z^-1)^2. Both integrators use fully differential folded-cascode OTAs with lvt PMOS input pairs and switched-capacitor common-mode feedback, and a StrongARM comparator quantizes the second integrator's output. The trim search runs outside the macro in a small logic block (rtl/trim_sar.sv) that reads dout and drives the trim pins.
+
+## Block diagram
+
+```
+            vref ──► ref_ladder ──► VREFMID, TRIMP, TRIMN, VCMO
+           ibias ──► bias_gen   ──► OTA biases
+   phi1, phi2, y ──► phase_gen  ──► delayed phases, DAC and trim selects, dout
+    trim5..trim0 ──────┘             │
+ vinp ─┐   ┌───────────────────────┐ │ ┌───────────────────────┐
+       ├──►│ integrator1           ├─┼►│ integrator2           ├──► x2 ──► strongarm ──► y
+ vinn ─┘   │ Cs1, Ci1, OTA1, CMFB, │ x1│ Cs2, Cr2, Ci2, OTA2,  │
+           │ 6-bit trim array      │   │ CMFB                  │
+           └──────────▲────────────┘   └──────────▲────────────┘
+                      └─────── DAC: y VREF ────────┘
+```
+
+The first integrator is drawn in Magic and is the only drawn block. Cs1 (48 units a side), Ci1 (96 units) and the 31 trim units a side are all made from one 3.1 um MIM unit of 21.1 fF, so the trim step follows Cs1 over the capacitor corners.
+
+![Layout of the first integrator](integrator1_layout.png)
+
+![OTA1, folded cascode with lvt PMOS inputs](ota_folded1_schematic.png)
+
+## Pins
+
+These are the ports of the `modulator` subcircuit (spice/modulator.spice).
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | supply of every block |
+| VSS | ground | 0 V | ground, also the DAC's low level |
+| vinp, vinn | analog input | 0 to 0.6 V each, common mode 0.3 V | differential input, sampled onto Cs1 (about 1 pF a side) in phase 1 |
+| vref | analog input | 0.6 V | reference, the DAC's high level and the top of the poly string that makes VREFMID, TRIMP and TRIMN |
+| ibias | analog input | 10 uA into the pin | bias current, taken by a diode-connected NMOS to VSS and mirrored to both OTAs |
+| phi1 | digital input | CMOS | phase 1 (sampling), the comparator decides on its rising edge |
+| phi2 | digital input | CMOS | phase 2 (integration), dout is updated after its rising edge |
+| trim5 | digital input | CMOS, static | sign of the trim code, high for a negative code |
+| trim4..trim0 | digital input | CMOS, static | magnitude of the trim code, trim4 the most significant bit |
+| dout | digital output | CMOS | bitstream, high when the comparator found x2 positive |
+
+dout is y passed through a latch that is open in phase 2 and closed in phase 1, so it changes once a cycle shortly after phi2 rises and is stable through the next phase 1. The trim logic and any decimator should sample it on the rising edge of phi1. A high dout stands for +VREF, so the average of dout taken as +-1 and multiplied by vref is the differential input plus the input-referred offset.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V | |
+| temperature | -40 | 27 | 125 | C | |
+| clock (phi1 and phi2) | | 2 | | MHz | two non-overlapping phases |
+| gap between the phases | 20 | | | ns | each phase is at most 230 ns wide |
+| phase edges | | 2 | | ns | simulated through 100 Ohm |
+| vref | | 0.6 | | V | simulated from 100 Ohm, draws about 20 uA |
+| ibias | | 10 | | uA | simulated with 10 MOhm and 1 pF across the source |
+| input common mode | 0.2 | 0.3 | 0.4 | V | |
+| differential input | -0.6 | | 0.6 | V | full scale, 1% FS = 6 mV |
+| input source resistance | | 1 | | kOhm | as simulated |
+
+The sign-off corners are the following, with mismatch added where a row asks for it:
+
+| corner | process | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.62 V | 125 C | high |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_cold | ff | 1.98 V | -40 C | low |
+
+At half scale (0.3 V, the input of the dc rows) x1 peaks at about 0.83 V and x2 at 0.64 V differential, inside the OTAs' 0.9 V linear range. Above 0.7 of full scale the integrators can clip softly. No transistor bench drives the input beyond half scale.
+
+## Operation
+
+Every switched capacitor is switched at its bottom plate. The phase generator makes delayed copies of phi1 and phi2 (p1d and p2d, 3 to 8 ns late) so that the top plates open before the bottom plates.
+
+| phase | first integrator | second integrator | comparator and output |
+|---|---|---|---|
+| phi1 | Cs1 samples vinp and vinn against VREFMID, the trim units' top plates go to VREFMID, Ci1 holds x1 | Cs2 samples x1, both plates of Cr2 go to VREFMID, Ci2 holds x2 | the StrongARM decides the sign of x2 on the rising edge, and its SR latch holds y |
+| phi2 | the bottom plates of Cs1 move to vref or VSS as y selects, and its top plates join the summing nodes, so x1 integrates a1 (u - y VREF) plus the trim charge | Cs2's bottom plates are shorted across the pair and Cr2 takes the DAC level, so x2 integrates a2 (x1 - y VREF) | the dout latch is open and takes y |
+
+Both OTAs hold their outputs at VCMO = VDD/2 through their CMFB, and both take VREFMID (0.3 V) as input common mode. The DAC levels (vref and VSS) have the input's mid-point, so the shared input and DAC capacitor carries no common-mode charge.
+
+## Trim
+
+The trim array injects charge at the first integrator's summing nodes in phase 2. All 31 units a side switch their top plates like Cs1 at every code, and a selected unit moves its bottom plate from VREFMID to TRIMP on one side and TRIMN on the other, with the sign choosing which. TRIMP and TRIMN are VREF/32 apart, so one step is Cu VREF/32 over Cs1, about 0.39 mV at the input at every corner, and the range is about +-12.2 mV. The offset of a die at code c is its code-0 offset plus c steps, and the code is sign and magnitude from -31 to +31.
+
+The code is found once at 27 C and 1.8 V with both inputs held at 0.3 V, and must be stored by the chip. We find it in two stages:
+
+1. A trim run at 27 C fits the drift of x1 over short windows at code 0, at each bit and at +31 and -31, which gives the die's offset at code 0, the step, the weight of every bit and both ends of the range. The offset bench runs it on the transistors for each die, and the dc bench runs it without the bit windows for each corner. Both apply the code nearest to minus the offset over the step.
+2. On silicon the successive-approximation search (rtl/trim_sar.sv, described in the note *Trim search*) finds the code from dout alone. It runs on the modulator's clock and raises `done` after exactly 57,806 cycles (28.9 ms at 2 MHz).
+
+| port of trim_sar | direction | function |
+|---|---|---|
+| clk | input | modulator clock, one edge a cycle |
+| rst_n | input | asynchronous reset, active low |
+| start | input | starts a search while the block is idle |
+| dout | input | the modulator's bitstream |
+| trim[5:0] | output | to trim5..trim0, trim[5] high for a negative code |
+| busy | output | high during the search |
+| done | output | high once the search has ended, trim then holds the code found |
+
+The search makes seven decisions. Each applies a code, waits 64 cycles, counts dout over 8192 cycles with triangular weights (1 up to 4096 and back to 1), and then takes one cycle to resolve the count and one to decide.
+
+| decision | code under test | rule |
+|---|---|---|
+| 1 | 0 | the sign is negative when the count is above half, as a positive offset makes dout mostly high |
+| 2 to 6 | the kept magnitude plus bit 4, 3, 2, 1, then 0 | a bit is kept while the residual keeps the sign found in decision 1 |
+| 7 | c + 1, one step beyond the kept magnitude c (31 stays 31) | c + 1 replaces c only when its residual is smaller, and a tie keeps c |
+
+The seventh decision is needed because the five magnitude decisions truncate and can leave up to a whole step. After it the residual is at most half a step plus the small error of one count.
+
+## Results
+
+The table gives each row of the sign-off configurations at each corner, with the specification's limit (the project's own for the phase generator, the comparator and the modulator's wrong decisions), the margin at the worst corner, what the first integrator is simulated as, and the run that made the figure. Offset figures are the worst of eight mismatch samples at each point. A blank cell is a corner at which the row is not run.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | worst margin | first integrator | run |
+|---|---|---|---|---|---|---|---|---|
+| dc_typical (% FS) | at most 1 | 0.0113 | | | | 0.989 | extracted | CI |
+| dc_corners (% FS) | at most 1 | 0.0113 | 0.0482 | 0.0191 | 0.0072 | 0.952 | extracted | CI |
+| dc_wrong_decisions | 0 | 0 | 0 | 0 | 0 | met | extracted | CI |
+| model_agreement (% FS) | at most 0.3 | pending | pending | pending | pending | | model against extracted | pending, the model was not built at 4d6e110 |
+| settle_diff (ns) | at most 200 | 140.3 | 184.7 | 170.3 | 109.9 | 15.3 | extracted | CI |
+| settle_cm (ns) | at most 200 | 91.3 | 146.8 | 163.7 | 56.1 | 36.3 | extracted | CI |
+| settle_extracted (ns), integrator1 configuration | at most 200 | 140.3 | 184.7 | 170.3 | 109.9 | 15.3 | extracted | pending (tool), figures of settle_diff in CI |
+| pm_int1 (deg) | at least 55 | 67.7 | 66.8 | 66.3 | 68.3 | 11.3 | schematic pieces, extracted wiring lumped | CI |
+| pm_int2 (deg) | at least 55 | 70.7 | 70.1 | 69.7 | 71.1 | 14.7 | not in the bench | CI |
+| startup (cycles) | at most 20 | 14 | 15 | 16 | 14 | 4 | extracted | CI |
+| offset_trimmed (mV) | at most 0.3 | 0.179 | 0.200 | | 0.185 | 0.100 | extracted | CI |
+| offset_untrimmed (mV), stretch | at most 12 | 4.01 or less | 4.01 or less | | 4.01 | 7.99 | extracted | CI |
+| offset_range (mV), 27 C trim, -40 and 125 C, 1.62 and 1.98 V | at most 1.5 | 0.176 | | | | 1.324 | extracted | CI |
+| supply_typical (uA) | at most 500 | 357.2 | | | | 142.8 | extracted | CI |
+| noise_inband (uVrms), stretch, estimate | at most 25 | 30.3 | 32.8 | 26.9 | 28.0 | missed by 7.8 | schematic pieces, extracted wiring lumped | CI, pending |
+| sndr_model (dB), stretch | at least 85 | pending | pending | pending | pending | | model | pending, the model was not built at 4d6e110 |
+| logic_bench (failures) | 0 | pending | | | | | model | pending, the trim logic was not built at 4d6e110 |
+| logic_reset (unknown outputs) | 0 | pending | | | | | RTL | pending, as logic_bench |
+| logic_route (violations) | 0 | pending | | | | | routed logic | pending, as logic_bench |
+| logic_setup (ns, slow and fast) | at least 0 | pending | | | | | routed logic | pending, as logic_bench |
+| logic_hold (ns, slow and fast) | at least 0 | pending | | | | | routed logic | pending, as logic_bench |
+| phase_delay_p1_fall (ns) | 3 to 8 | 5.11 | 6.68 | 6.42 | 3.96 | 0.96 | switch loads, schematic | phases |
+| phase_delay_p1_rise (ns) | 3 to 8 | 4.83 | 6.22 | 6.02 | 3.69 | 0.69 | switch loads, schematic | phases |
+| phase_delay_p2_fall (ns) | 3 to 8 | 4.92 | 6.36 | 6.05 | 3.85 | 0.85 | switch loads, schematic | phases |
+| phase_delay_p2_rise (ns) | 3 to 8 | 4.73 | 6.08 | 5.83 | 3.61 | 0.61 | switch loads, schematic | phases |
+| phase_gap_p1d_p2 (ns) | at least 5 | 16.7 | 15.3 | 15.3 | 17.9 | 10.3 | switch loads, schematic | phases |
+| phase_gap_p2d_p1 (ns) | at least 5 | 17.0 | 15.6 | 15.7 | 18.0 | 10.6 | switch loads, schematic | phases |
+| phase_edge_p1d (ns) | at most 1 | 0.42 | 0.58 | 0.48 | 0.31 | 0.42 | switch loads, schematic | phases |
+| phase_edge_p2d (ns) | at most 1 | not recorded | not recorded | not recorded | not recorded | | switch loads, schematic | none |
+| comparator_wrong_decisions | 0 | 0 | 0 | 0 | 0 | met | not in the bench | methods |
+| comparator_offset (mV), nominal die | -30 to 30 | 0 | 0 | 0 | 0 | 30 | not in the bench | methods, gear with trtol 1 |
+| comparator_offset_mismatch (mV) | -30 to 30 | -3.5 to 13.5 | not recorded | not recorded | not recorded | 16.5 | not in the bench | methods, gear with trtol 1 |
+| comparator_hysteresis (mV) | -2 to 2 | 1 | 1 | 1 | 1 | 1 | not in the bench | methods |
+| comparator_kickback (mV) | at most 20 | 10.663 | 12.8 or less | 9.5 | 12.726 | 7.274 | not in the bench | methods, ss_cold from crossings |
+
+The rows marked CI are the README's figures from the sign-off in CI of commit 4d6e110 (.ci/run in a fresh clone). The other runs are these:
+
+- phases: the phase_gen bench at each corner on the schematic, from the note *Delayed phases lagged past the non-overlap gap*.
+- methods: the comparator bench at each corner on the nominal die with trapezoids, trtol 1 and KLU, from the note *Integration method for the StrongARM*. Its offsets were taken in the same note under gear with trtol 1, with eight mismatch samples at tt only.
+- crossings: `make crossings`, whose ss_cold corner is the sign-off's, from the *Crossings* record.
+
+signoff labels every row "met on the schematic", because the blocks other than the first integrator have no layout. "extracted" means that the first integrator is Magic's extraction (capacitance only, fingers merged) and every other block is its schematic with estimated wire loads. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis. The offset before trim is given in the README only as its worst die (ff_cold sample 4), and offset_trimmed is not run at ss_cold, whose process is trimmed at ss_hot's 27 C point. The pending rows, with their reasons, are in signoff/pending.
+
+## Plots
+
+The plots are made by `make plots`, which runs the two benches below once outside CI and draws them with scripts/plot.tcl. Those in this folder were made from the circuit of commit b4995a9.
+
+The first integrator's settling at its slowest corner comes from `signoff sim signoff/dsm2.toml settle --corner ss_hot` on the extracted first integrator, the bench and corner of the worst settle_diff figure. The waveform shows the idle cycles and the two full steps of 0.6 V, and the second plot shows how far x1 is from its settled value during the last phase 2, against the 0.6 mV band (0.1% of a full step).
+
+![x1 after full steps, extracted first integrator, ss_hot](settle_worst.png)
+
+![Settling error of the last full step, extracted first integrator, ss_hot](settle_error_worst.png)
+
+OTA1's loop gain in the first integrator comes from `signoff sim signoff/dsm2.toml loop_int1 --corner tt`, with the first integrator built from its schematic pieces and the extracted wiring lumped beside them. The loop gain keeps the feedforward path through Ci1. At tt phase 1 (holding) has the larger feedback factor and the higher crossover, and it sets pm_int1. Below about 10 kHz both curves follow the bench's own DC path, which holds the operating point and is open at the frequencies of interest.
+
+![OTA1 loop gain, tt](loop_gain_int1.png)
+
+![OTA1 loop phase, tt](loop_phase_int1.png)
+
+The model's output spectrum is not plotted yet, as the sndr bench does not write its spectrum to its run folder. The 100-sample offset sweep, which would give the offset histogram, has not been run.
