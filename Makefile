@@ -19,12 +19,12 @@ all: netlists
 
 # Debian packages that the project calls, installed only where missing. The simulator, schematic
 # editor, layout tools, kit and sign-off tool are the machine's own.
-APT_TOOLS := tclsh:tcl make:make patch:patch rsync:rsync magick:imagemagick iverilog:iverilog
+APT_TOOLS := tclsh:tcl make:make patch:patch rsync:rsync magick:imagemagick iverilog:iverilog vvp:iverilog
 deps:
 	@missing=""; for pair in $(APT_TOOLS); do command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; done; \
 	echo 'package require csv' | tclsh >/dev/null 2>&1 || missing="$$missing tcllib"; \
 	if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
-	@for tool in ngspice xschem magic netgen klayout signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@for tool in ngspice xschem magic netgen klayout yosys openroad signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A kit under $(PDK_ROOT)"; exit 1; }
 
 # SCHEMATICS
@@ -190,3 +190,16 @@ doc/loop_phase_int1.png: $(LOOP_RUN)/loop_p1.dat $(LOOP_RUN)/loop_p2.dat scripts
 	  --x-label "frequency (Hz)" --y-label "loop phase (deg)" --x-log --mark-y -180 \
 	  --data build/plots/phase_p2.txt --label "phase 2, integrating" \
 	  --data build/plots/phase_p1.txt --label "phase 1, holding"
+
+# TRIM LOGIC
+
+# The trim search's testbench on the model and its reset test (about a CPU-minute), and its run
+# through the OpenROAD flow (about six), each in a folder of build/
+.PHONY: logic logic-flow
+
+logic:
+	tclsh scripts/logic_bench.tcl
+	tclsh scripts/logic_reset.tcl
+
+logic-flow:
+	tclsh scripts/logic_flow.tcl

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] offset_bench.tcl]
+source [file join [file dirname [file normalize [info script]]] model_run.tcl]
 
 namespace eval dc_run {
     variable input 0.3
@@ -41,7 +42,7 @@ proc dc_run::main {} {
 
     # RUN 1: CODE AT 27 C AND 1.8 V
     set trim [offset_run::trim $point dc_run1 "dc run 1: trim at 27 C and 1.8 V, shorted inputs" 0]
-    set code [dict get $trim code]
+    set code [trim_search::code [dict get $point folder] dc_search $trim]
 
     # RUN 2: DC INPUT AT THE POINT
     set temp [dict get $point temp]
@@ -74,11 +75,17 @@ proc dc_run::main {} {
     modulator_run::figure offset0_mv [expr {[dict get $trim offset0] * 1e3}]
     modulator_run::figure step_mv [expr {[dict get $trim step] * 1e3}]
     modulator_run::figure code $code %d
-    modulator_run::remark "The code is the nearest integer to minus the code-0 offset over the measured step, clamped to -31 to 31, because no trim search is built yet."
+    modulator_run::figure nearest_code [dict get $trim code] %d
+    modulator_run::remark "The code is the successive-approximation search's, run in Icarus on the real-number model with run 1's offset and step and nominal bit weights; nearest_code is the nearest integer to minus the offset over the step."
     set reasons [modulator_run::trim_reasons $trim]
     foreach reason $reasons {
         modulator_run::remark "The trim run at 27 C and 1.8 V is suspect, as $reason."
     }
+
+    # MODEL AT THE SAME POINT, CODE AND INPUT
+    set model_mean [model_run::dc_mean $point $trim $code $input $settle_cycles $average_cycles]
+    modulator_run::figure agree_pct_fs [measure::error_pct_fs $model_mean $reference [expr {$mean * $reference}]]
+    modulator_run::remark [format "The model averages %.6g with parameters from block runs at this point, the trim run's offset and step, nominal bit weights and no input noise." $model_mean]
     modulator_run::report
 }
 

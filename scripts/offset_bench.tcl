@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] modulator_run.tcl]
+source [file join [file dirname [file normalize [info script]]] trim_search.tcl]
 
 namespace eval offset_run {
     # The full trim run settles 8 cycles before its first window: with 4, bit 0 of one ff_cold die
@@ -57,7 +58,6 @@ proc offset_run::main {} {
     set full [modulator_run::at_trim_point $point]
 
     set trim [trim $point offset_run1 "offset run 1: trim at 27 C and 1.8 V, shorted inputs" $full]
-    set code [dict get $trim code]
     modulator_run::figure before_mv [expr {abs([dict get $trim offset0]) * 1e3}]
     modulator_run::figure offset0_mv [expr {[dict get $trim offset0] * 1e3}]
     set bit 0
@@ -69,11 +69,10 @@ proc offset_run::main {} {
     modulator_run::figure range_pos_mv [expr {[dict get $trim range_pos] * 1e3}]
     modulator_run::figure range_neg_mv [expr {[dict get $trim range_neg] * 1e3}]
     modulator_run::figure resid_uv [expr {[dict get $trim residual] * 1e6}]
-    modulator_run::figure code $code %d
-    modulator_run::remark "The code is the nearest integer to minus the code-0 offset over the measured step, clamped to -31 to 31, because no trim search is built yet."
+    modulator_run::figure nearest_code [dict get $trim code] %d
     modulator_run::remark "Both runs hold the first integrator alone, loaded by integrator 2, with y alternating as in the idle loop."
     if {!$full} {
-        modulator_run::remark "Run 1 measured code 0 and +-31 only, so the bit weights are not checked at this point."
+        modulator_run::remark "Run 1 measured code 0 and +-31 only, so the bit weights are not checked at this point, and the search took them as nominal."
     }
 
     set reasons [modulator_run::trim_reasons $trim]
@@ -84,6 +83,11 @@ proc offset_run::main {} {
         modulator_run::report
         return
     }
+
+    # TRIM SEARCH ON THE MODEL
+    set code [trim_search::code [dict get $point folder] offset_search $trim]
+    modulator_run::figure code $code %d
+    modulator_run::remark "The code is the successive-approximation search's, run in Icarus on the real-number model with run 1's offset, step and bit weights; nearest_code is the nearest integer to minus the offset over the step."
 
     # RUN 2: TRIMMED AT THE POINT
     set schedule [list [list settle $code $trimmed_settle_cycles] [list trimmed $code $trimmed_cycles]]

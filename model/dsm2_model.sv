@@ -1,0 +1,100 @@
+// Real-number model of the trimmed second-order delta-sigma modulator, one update a clock cycle.
+module dsm2_model #(
+    parameter real VREF = 0.6,                 // DAC level, differential (V)
+    parameter real A1 = 0.5,                   // Cs1/Ci1
+    parameter real A2 = 0.5,                   // Cs2/Ci2 = Cr2/Ci2
+    parameter real SWITCHED1 = 0.0,            // other capacitance on the summing node in the
+    parameter real SWITCHED2 = 0.0,            // integration phase only, over Ci
+    parameter real GAIN1 = 1.0e5,              // OTA DC gains (V/V)
+    parameter real GAIN2 = 1.0e5,
+    parameter real SETTLE1 = 0.0,              // part of each step left unsettled
+    parameter real SETTLE2 = 0.0,
+    parameter real OFFSET = 0.0,               // input-referred at code 0 (V)
+    parameter real STEP = 0.6 / 1536.0,        // trim step (V)
+    parameter real W0 = 1.0,                   // trim bit weights (steps)
+    parameter real W1 = 2.0,
+    parameter real W2 = 4.0,
+    parameter real W3 = 8.0,
+    parameter real W4 = 16.0,
+    parameter real COMPARATOR_OFFSET = 0.0,    // at x2 (V)
+    parameter real X1_LIMIT = 0.9,             // differential swing (V)
+    parameter real X2_LIMIT = 0.9,
+    parameter real NOISE = 0.0,                // input-referred rms a sample (V)
+    parameter integer SEED = 1
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  real        vin,                    // differential input (V)
+    input  logic [5:0] trim,                   // trim[5] negative, trim[4:0] magnitude
+    output logic       y,                      // 1 puts +VREF in the feedback
+    output real        x1,
+    output real        x2
+);
+
+    // LEAK AND GAIN OF A DELAYING INTEGRATOR WITH FINITE OTA GAIN
+
+    // Every capacitor whose top plate joins the summing node in the integration phase carries
+    // the node's error of -x/GAIN away when it leaves, not Cs alone: the first integrator's
+    // trim units at every code and the second's Cr2, which SWITCHED adds to the leak.
+    localparam real POLE1 = (1.0 + 1.0 / GAIN1) / (1.0 + (1.0 + A1 + SWITCHED1) / GAIN1);
+    localparam real POLE2 = (1.0 + 1.0 / GAIN2) / (1.0 + (1.0 + A2 + SWITCHED2) / GAIN2);
+    localparam real SCALE1 = A1 * (1.0 - SETTLE1) / (1.0 + (1.0 + A1 + SWITCHED1) / GAIN1);
+    localparam real SCALE2 = A2 * (1.0 - SETTLE2) / (1.0 + (1.0 + A2 + SWITCHED2) / GAIN2);
+
+    // TRIM
+
+    function automatic real trim_offset(input logic [5:0] code);
+        real magnitude;
+        magnitude = W0 * code[0] + W1 * code[1] + W2 * code[2] + W3 * code[3] + W4 * code[4];
+        return (code[5] ? -magnitude : magnitude) * STEP;
+    endfunction
+
+    // SEEDED GAUSSIAN NOISE (BOX-MULLER)
+
+    integer state;
+
+    function automatic real uniform();
+        integer draw;
+        draw = $random(state);
+        return ($itor(draw & 32'h7fffffff) + 1.0) / 2147483649.0;
+    endfunction
+
+    function automatic real gaussian();
+        real u1;
+        real u2;
+        u1 = uniform();
+        u2 = uniform();
+        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    endfunction
+
+    function automatic real clip(input real value, input real limit);
+        if (value > limit) return limit;
+        if (value < -limit) return -limit;
+        return value;
+    endfunction
+
+    // LOOP
+
+    // The comparator decides on x2 as phase 1 begins, and both integrators take that
+    // decision in the same cycle, so y[n] = sign(x2[n]).
+    logic decision;
+    real feedback;
+    real input_sample;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state = SEED;
+            x1 = 0.0;
+            x2 = 0.0;
+            y = 1'b0;
+        end else begin
+            decision = (x2 - COMPARATOR_OFFSET) > 0.0;
+            feedback = decision ? VREF : -VREF;
+            input_sample = vin + OFFSET + trim_offset(trim) + NOISE * gaussian();
+            x2 = clip(POLE2 * x2 + SCALE2 * (x1 - feedback), X2_LIMIT);
+            x1 = clip(POLE1 * x1 + SCALE1 * (input_sample - feedback), X1_LIMIT);
+            y = decision;
+        end
+    end
+
+endmodule
