@@ -85,10 +85,10 @@ doc/integrator1_layout.png: build/layout/integrator1.gds layout/plot_layout.py
 # MAIN JOB AND TESTS
 
 # The modulator at typical with 0.3 V in, trimmed, printing the bitstream's average. signoff sim
-# exits non-zero while a row of the dc bench has no value yet (the model's agreement), so the job
-# also passes when the bench printed its own error figure.
+# exits non-zero when a row of the bench misses, and the job still passes once the bench has
+# printed its own error figure, as the sign-off judges the rows.
 run: deps netlists $(EXTRACTED)
-	@echo "dc bench at tt: a trim run of the first integrator, then 264 cycles of the modulator with 0.3 V in (about 10 minutes on one core)"
+	@echo "dc bench at tt: a trim run of the first integrator, the trim search on the model, 264 cycles of the modulator with 0.3 V in and the model's own run (10 to 40 minutes on one core, by the machine)"
 	@signoff sim signoff/dsm2.toml dc --corner tt --out build/run || \
 	  grep -Eq '^error_pct_fs = [0-9.eE+-]+$$' build/run/spec/dc/tt/command.log
 

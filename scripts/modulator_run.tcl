@@ -139,8 +139,6 @@ proc modulator_run::extracted_integrator {files} {
 #   reltol    optional, tightens the header's options for this deck
 #   trtol     optional, the truncation-error factor for this deck (a deck without the comparator
 #             can leave the header's trtol=1, which only the StrongARM's regeneration needs)
-#   chgtol    optional, the charge floor of the truncation-error control, which only a deck
-#             without the comparator may raise
 #   method    optional, gear or trap, the integration method for this deck in place of the
 #             header's
 #   save      optional, more vectors to keep
@@ -180,13 +178,6 @@ proc modulator_run::deck {title point temp vdd vin schedule settings {start ""}}
             error "trtol '$trtol' is not a positive number"
         }
         lappend lines ".option trtol=$trtol"
-    }
-    if {[dict exists $settings chgtol]} {
-        set chgtol [dict get $settings chgtol]
-        if {![measure::is_number $chgtol] || !($chgtol > 0)} {
-            error "chgtol '$chgtol' is not a positive number"
-        }
-        lappend lines ".option chgtol=$chgtol"
     }
     if {[dict exists $settings method]} {
         set method [dict get $settings method]

@@ -11,20 +11,21 @@ namespace eval offset_run {
     variable trimmed_settle_cycles 4
     variable trimmed_cycles 20             ;# the trimmed offset row's window
 
-    # Windows {code cycles}. Code 0 and bit 0 keep 3 cycles, as bit 0 must read within 3% (12 uV)
-    # and its weight moved by up to 1.8% between integration settings on the nominal die; the
-    # larger bits have proportionally more room and get 2 cycles (doc/notes/offset-windows.md).
-    variable full_windows {{0 3} {1 3} {2 2} {4 2} {8 2} {16 2} {31 2} {-31 2}}
-    variable short_windows {{0 3} {31 2} {-31 2}}
+    # Windows {code cycles}. Under trapezoidal integration at reltol 1e-4 the trim run's fit
+    # residual is 2 to 4 uV at the input, against the 12 uV (3%) that bit 0 may be off; bit 0
+    # reads 1.003 to 1.024 steps over the 24 dice of the extraction. Windows of 2 cycles for the
+    # larger bits read bit 0 of an ff_cold die at 1.032 (doc/notes/offset-windows.md).
+    variable full_windows {{0 3} {1 3} {2 3} {4 3} {8 3} {16 3} {31 3} {-31 3}}
+    variable short_windows {{0 3} {31 3} {-31 3}}
 
-    # These decks hold no comparator, so they integrate by trapezoids with ngspice's trtol of 7
-    # and a charge floor of 0.3 pC in place of 0.01 pC, which takes out two fifths of the Newton
-    # iterations. On the nominal die at tt both runs then read the offset within 1 uV of reltol
-    # 2e-5 at ngspice's own floor, where the trimmed window at reltol 2e-4 read 9 uV off
-    # (doc/notes/offset-windows.md). The comparator decides wrong under a raised floor, so the
-    # dc bench's modulator run keeps the header's.
-    variable settings {circuit integrator max_step 10e-9 reltol 1e-4 trtol 7 chgtol 3e-13 method trap}
-    variable trimmed_settings {circuit integrator max_step 10e-9 reltol 1e-4 trtol 7 chgtol 3e-13 method trap}
+    # These decks hold no comparator, so they integrate by trapezoids with ngspice's trtol of 7.
+    # On the extracted first integrator at tt both methods at reltol 2e-5 read the nominal die's
+    # offset as -42.0 and -42.1 uV; trapezoids at 1e-4 read -42.3 uV and gear at 1e-4 -32.1 uV.
+    # The trimmed window, at one code from its start, reads within 1 uV of that at 2e-4, at
+    # a tenth less cost. A raised charge floor (chgtol) halved the cost at tt but read ff_cold
+    # dice up to 58 uV off (doc/notes/offset-windows.md).
+    variable settings {circuit integrator max_step 10e-9 reltol 1e-4 trtol 7 method trap}
+    variable trimmed_settings {circuit integrator max_step 10e-9 reltol 2e-4 trtol 7 method trap}
 }
 
 # RUN 1: TRIM AT 27 C AND 1.8 V

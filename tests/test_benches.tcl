@@ -209,10 +209,6 @@ test bench_deck_overrides {
         }
     }
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 method euler}} "*neither gear nor trap*"
-    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 reltol 1e-4 chgtol 1e-12} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
-    expect_equal [lrange [split $deck \n] 2 3] {{.option reltol=1e-4} {.option chgtol=1e-12}} "charge floor after the header"
-    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 chgtol 0}} "*chgtol*"
-    expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8 chgtol 1e-1x}} "*chgtol*"
 
     # the CMFB starts from the levels given, and without them the deck is the operating point
     set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
@@ -271,12 +267,6 @@ test bench_offset_settings {
     expect_equal [dict get $offset_run::settings method] trap "trim runs integrate by trapezoids"
     expect_equal [dict get $offset_run::trimmed_settings method] trap "trimmed window too"
     expect_equal [dict exists $dc_run::settings method] 0 "the dc run keeps the header's method for its comparator"
-    expect_equal [dict exists $dc_run::settings chgtol] 0 "the dc run keeps the header's charge floor for its comparator"
-    foreach settings [list $offset_run::settings $offset_run::trimmed_settings] {
-        if {!([dict get $settings chgtol] > 1e-14)} {
-            error "an offset deck keeps ngspice's charge floor"
-        }
-    }
     expect_equal $offset_run::trimmed_cycles 20 "trimmed window"
     expect_equal [dict get $dc_run::settings circuit] modulator "dc circuit"
     expect_equal $dc_run::average_cycles 256 "dc window"

@@ -59,6 +59,8 @@ The tests run the measurement scripts' own tests and then the whole sign-off of 
 
 Both install the Debian packages they need where they are missing, netlist the schematics, draw the first integrator and extract it first. CI runs `make test` through `.ci/run` with an empty HOME.
 
+Outside CI, `make logic` runs the trim search's testbench and reset test, `make logic-flow` its OpenROAD flow, `make plots` the bench runs and plots of the datasheet, and `make crossings` the crossings.
+
 The project needs `signoff`, the sign-off tool of this workplace, which runs every bench over the corners and mismatch samples and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
 ## Layout of the sources
@@ -69,8 +71,10 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 | spice/ | hand-written levels above them: integrator1, integrator2, modulator and the MIM unit bank |
 | layout/ | the Magic script of the first integrator and the script of its picture |
 | benches/ | ngspice decks of the sign-off benches, with shared bench sources and DC paths in benches/include |
-| scripts/ | Tcl measurement procs, the post scripts of the decks, the offset and dc command benches and the generators of the two regular arrays (scripts/cells) |
-| tests/ | tests of the measurement scripts (tests/run.tcl) and the planted faults (tests/faults) |
+| scripts/ | Tcl measurement procs, the post scripts of the decks, the command benches (offset, dc, sndr, the model's block runs, the trim search and its testbench, reset test and flow), the plot script and the generators of the two regular arrays (scripts/cells) |
+| model/ | the real-number SystemVerilog model of the modulator |
+| rtl/ | the successive-approximation trim search |
+| tests/ | tests of the scripts (tests/run.tcl), the trim search's testbench and reset test (tests/logic), their cases (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (the modulator, the drawn first integrator), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
-| doc/ | the design review table and design notes |
+| doc/ | the datasheet, the model and trim-search notes, the design review table and design notes |

@@ -6,18 +6,18 @@ The offset bench fits the x1 steps of the first integrator alone (loaded by inte
 
 | point | run | settings | windows (cycles) | cycles |
 |---|---|---|---|---|
-| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, trapezoids, reltol 1e-4, trtol 7, chgtol 3e-13, 10 ns | settle 8, code 0 for 3, then 1 settle and 3 at code 1, then 1 settle and 2 at each of codes 2, 4, 8, 16, 31 and -31 | 33 |
-| 27 C, 1.8 V | 2, at the point | as run 1 | settle 4 at the code, trimmed 20 | 24 |
-| other temperature or supply | 1, at 27 C and 1.8 V | as run 1 above | settle 4, code 0 for 3, then 1 settle and 2 at +31 and at -31 | 13 |
-| other temperature or supply | 2, at the point | as run 1 above | settle 4 at the code, trimmed 20 | 24 |
-| dc bench | 1, at 27 C and 1.8 V | as run 1 above | as the short run above | 13 |
-| dc bench | 2, at the corner | modulator, the header's trapezoids and trtol 1, default reltol and charge floor, 10 ns | settle 8 at the code, averaged 256 | 264 |
+| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, trapezoids, reltol 1e-4, trtol 7, 10 ns | settle 8, code 0 for 3, then 1 settle and 3 at each of codes 1, 2, 4, 8, 16, 31 and -31 | 39 |
+| 27 C, 1.8 V | 2, at the point | integrator, trapezoids, reltol 2e-4, trtol 7, 10 ns | settle 4 at the code, trimmed 20 | 24 |
+| other temperature or supply | 1, at 27 C and 1.8 V | as run 1 above | settle 4, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 15 |
+| other temperature or supply | 2, at the point | as run 2 above | settle 4 at the code, trimmed 20 | 24 |
+| dc bench | 1, at 27 C and 1.8 V | as run 1 above | as the short run above | 15 |
+| dc bench | 2, at the corner | modulator, the header's trapezoids and trtol 1, default reltol, 10 ns | settle 8 at the code, averaged 256 | 264 |
 
 Every deck simulates the extracted first integrator (Magic, capacitance only, fingers merged).
 Each run starts from an operating point of its own deck, which sets both CMFBs at their balance
 (doc/notes/offset-start.md).
 
-The code is the nearest integer to minus the code-0 offset over the step, where the step is a line through the offsets of every window against their codes. At a 27 C point every bit weight must be within 3% of its nominal, the step within 2% of vref/1536 and both ranges at least 12 mV, or the bench withholds after_mv. Away from 27 C only code 0 and +-31 are run, so the step and the ranges are checked and the weights are not. At a 27 C point the bench also prints predicted_mv, the offset that run 1 predicts for the chosen code. It agrees with run 2 to some tens of microvolts, which also shows that both runs drew the same mismatch.
+The code is the successive-approximation search's (rtl/trim_sar.sv), run in Icarus on the real-number model with run 1's offset, step and bit weights (nominal weights where run 1 has no bit windows), and the bench also prints nearest_code, the nearest integer to minus the code-0 offset over the step, where the step is a line through the offsets of every window against their codes. At a 27 C point every bit weight must be within 3% of its nominal, the step within 2% of vref/1536 and both ranges at least 12 mV, or the bench withholds after_mv. Away from 27 C only code 0 and +-31 are run, so the step and the ranges are checked and the weights are not. At a 27 C point the bench also prints predicted_mv, the offset that run 1 predicts for the chosen code. It agrees with run 2 to some tens of microvolts, which also shows that both runs drew the same mismatch.
 
 ## Trapezoids in the offset decks
 
@@ -188,11 +188,30 @@ rejections, not failed Newton loops. The bench's own figures on the nominal die 
 | 1e-4, chgtol 3e-13, windows of 2 cycles above bit 0 | 2e-4, chgtol 3e-13 | -41.97 | 0.998 | 3.1 | -50.94 |
 
 A floor of 1e-12 reads the offset 6 uV off and doubles the fit residual, and reltol 2e-4 under a
-raised floor reads the trimmed window 9 uV off, so both runs now take chgtol 3e-13 at reltol 1e-4.
-They cost about 0.56 of the default floor's iterations a cycle. Bit 0 read 0.998 to 1.016 steps
-across these settings, so code 0 and code 1 keep windows of 3 cycles, and the other bits, whose
-3% is 2 to 16 times larger, get 2 cycles. The fit takes windows of two steps once the windows
-together hold a step more than their unknowns (each window's A, then B and the leak).
+raised floor reads the trimmed window 9 uV off. Both runs were then given chgtol 3e-13 at reltol
+1e-4, at about 0.56 of the default floor's iterations a cycle, with code 0 and code 1 in windows of
+3 cycles and the other bits in windows of 2 (the fit takes windows of two steps once the windows
+together hold a step more than their unknowns).
+
+That did not hold at the fast corner. In the CI run of 43973ff, before it was stopped, the eight
+ff_cold dice at 27 C read fit residuals of 14 to 21 uV, against 1.8 to 3.5 uV at the default floor
+in the CI of 4d6e110, and bit 0 from 0.940 to 1.079 steps, so five of them were withheld. tt and
+ss_hot stayed at 1.1 to 4.2 uV. Run 1 of ff_cold samples 3 and 8 was run again by hand from that
+run's own decks with only the floor changed:
+
+| run 1 of ff_cold | offset0 (uV) | bit 0 (steps) | bit 1 (steps) | fit residual (uV) |
+|---|---|---|---|---|
+| sample 3, chgtol 3e-13 (CI) | -3209.4 | 0.940 | 1.910 | 14.0 |
+| sample 3, chgtol 1e-13 | -3165.2 | 1.017 | 2.011 | 6.1 |
+| sample 3, default floor | -3150.8 | 1.032 | 2.059 | 2.9 |
+| sample 8, chgtol 3e-13 (CI) | 2240.0 | 1.079 | 2.090 | 16.7 |
+| sample 8, chgtol 1e-13 | 2223.8 | 1.007 | 2.013 | 4.2 |
+| sample 8, default floor | 2232.6 | 1.013 | 2.016 | 2.5 |
+
+The raised floor moves the ff offset by 9 to 58 uV, and with the 2-cycle windows even the default
+floor read bit 0 of sample 3 past 3%. The offset decks therefore went back to ngspice's own floor
+and to windows of 3 cycles for every code, the settings under which the CI of 4d6e110 gave every
+die (table at the top). The fit still takes 2-step windows, which no schedule uses now.
 
 The same floor cannot go into the modulator decks. With chgtol 1e-13 in the header the comparator
 bench at tt decided 8 of its inputs wrong and read a hysteresis of -59 mV, and with 1e-12 the dc
