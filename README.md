@@ -21,7 +21,7 @@ The loop is the Boser-Wooley arrangement of two delaying integrators, a1 = a2 = 
 
 The first integrator is drawn (layout/integrator1.tcl) and passes DRC in KLayout and Magic and LVS in netgen. Every bench that includes it (settle, startup, supply, and the offset and dc command benches) simulates Magic's extraction with capacitance only, each transistor's fingers merged into one device (scripts/merge_extracted.tcl). The loop and noise benches build the first integrator from its schematic pieces with the extracted wiring lumped beside them (benches/include/int1_wiring.spice). signoff labels every row "met on the schematic", because the other blocks of each bench are not drawn; the column below says what each bench simulates.
 
-The figures are from the sign-off in CI (.ci/run in a fresh clone of 4d6e110 beside the shared folder). Limits are the specification's; the project's own rows (phase generator, comparator, wrong decisions) are in signoff/dsm2.toml.
+The figures are from the sign-off in CI (.ci/run in a fresh clone of f05e756 beside the shared folder), where the modulator's configuration ended SIGNOFF PASS and the first integrator's SIGNOFF OPEN (settle_extracted, pending with a tool reason), with all four planted faults caught. Limits are the specification's; the project's own rows (phase generator, comparator, wrong decisions) are in signoff/dsm2.toml.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | first integrator |
 |---|---|---|---|---|---|---|
@@ -32,20 +32,22 @@ The figures are from the sign-off in CI (.ci/run in a fresh clone of 4d6e110 bes
 | startup (cycles) | at most 20 | 14 | 15 | 16 | 14 | extracted |
 | dc_typical, dc_corners (% FS) | at most 1 | 0.0113 | 0.0482 | 0.0191 | 0.0072 | extracted |
 | dc_wrong_decisions | 0 | 0 | 0 | 0 | 0 | extracted |
+| model_agreement (% FS, model against transistors) | at most 0.3 | 0.0121 | 0.0241 | 0.0000 | 0.0241 | extracted |
 | supply_typical (uA) | at most 500 | 357.2 | | | | extracted |
 | noise_inband (uVrms, stretch, estimate) | at most 25 | 30.3 | 32.8 | 26.9 | 28.0 | schematic pieces, lumped wiring |
+| sndr_model (dB, stretch, model) | at least 85 | 75.95 | 75.17 | 76.71 | 76.62 | model |
+
+The trim search's rows are met at one corner each: logic_bench 0 failures over 23 cases, logic_reset 0 unknown outputs, and the routed logic has 0 violations, 5.56 ns of setup slack and 0.09 ns of hold slack at the slow and fast corners with a 5% derate.
 
 Every row of both configurations, with its margin and the run that made it, is in the datasheet (doc/datasheet.md).
 
-The offset bench (extracted first integrator, eight mismatch samples a corner) gives after_mv on every die. offset_trimmed is at most 0.179 mV at tt, 0.200 mV at ss_hot and 0.185 mV at ff_cold, so the worst die (ss_hot sample 8) leaves 0.100 mV of the 0.3 mV limit. offset_range is at most 0.176 mV (tt, 125 C, 1.98 V, sample 8), a margin of 1.32 mV. The offset before trim reaches 4.01 mV (ff_cold sample 4). The crossings beyond the sign-off corners are in doc/crossings.md (run on the schematic first integrator). Rows that are missed, and parts not built yet, are listed with their best figures in signoff/pending, which `make test` prints at its end.
+The offset bench (extracted first integrator, eight mismatch samples a corner) gives after_mv on every die, with the code chosen by the trim search on the model. offset_trimmed is at most 0.179 mV at tt, 0.186 mV at ss_hot and 0.185 mV at ff_cold, so the worst die (ss_hot sample 8) leaves 0.114 mV of the 0.3 mV limit. offset_range is at most 0.176 mV (tt, 125 C, 1.98 V, sample 8), a margin of 1.32 mV. The offset before trim reaches 4.01 mV (ff_cold sample 4). The crossings beyond the sign-off corners are in doc/crossings.md (run on the schematic first integrator). Rows that are missed, and parts not built yet, are listed with their best figures in signoff/pending, which `make test` prints at its end.
 
 ## Run time
 
 The whole sign-off integrates by trapezoids with trtol 1, which the comparator needs, and solves with KLU (doc/notes/integration-method.md, doc/notes/solver-klu.md). The offset decks, which hold no comparator, leave trtol at 7 and set reltol 1e-4 for the trim runs and 2e-4 for the trimmed window (doc/notes/offset-windows.md). The noise deck goes back to the sparse solver, as ngspice runs no noise analysis under KLU. Every offset and dc run starts from an operating point of its own deck (doc/notes/offset-start.md).
 
-From the ngspice times of the CI of 4d6e110, 8 runs at a time on 8 cores, each including its operating point: a cycle of the first integrator stage costs about 2.2 s at tt and 2.25 s at the ff_cold process (27 C, 1.8 V, reltol 1e-4), and about 1.7 s at reltol 2e-4; a cycle of the modulator costs 1.77 s at tt and 1.89 s at ff_cold (dc run 2, default reltol, 10 ns largest step).
-
-That CI took 145.0 CPU-minutes and 1423 s of wall time on 8 cores. The same benches took 139.8 (353fc18), 142.5 (78a7709) and 160.8 CPU-minutes (2eaa12f, whose code is that of 4d6e110, with the offset bench at 105.8 against 94.4), each run alone in a fresh clone on this machine, so the 150 CPU-minutes are not met with margin; signoff/pending keeps the row open. The offset bench took 94.4 CPU-minutes of ngspice over its 56 points and the dc bench 33.3 over its 4 corners, and the longest single run was dc run 2 at ff_cold, 498 s.
+That CI ran on a machine about 3.7 times slower than the one of the CI of 4d6e110 with eight runs side by side (doc/notes/ci-cpu-budget.md). It took 537.8 CPU-minutes and 5077 s of wall time on 8 cores, far over the budget of 150, and signoff/pending keeps the row open. The offset bench took 366.6 CPU-minutes of ngspice over its 56 points (94.4 in the CI of 4d6e110), the dc bench 106.7 over its 4 corners (33.3 there), the sndr bench 1.6, and the trim logic's flow about 5. The longest single run was dc run 2 at ff_cold, 1504 s. A cycle of the first integrator stage at tt cost about 9.4 s (run 1, reltol 1e-4) and 8.6 s (run 2, 2e-4), and a cycle of the modulator 5.5 s at tt and 5.7 s at ff_cold, each with its operating point and eight runs side by side. The offset and dc benches did the same transistor work as in the CI of 4d6e110, and what this CI added (the model's block runs, the sndr bench, the trim search's testbench, reset test and flow, and two planted faults) took about 13 CPU-minutes here, so on the earlier machine the sign-off would take about 150 CPU-minutes, still without margin.
 
 ## Commands
 

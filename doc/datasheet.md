@@ -85,7 +85,7 @@ The trim array injects charge at the first integrator's summing nodes in phase 2
 
 The code is found once at 27 C and 1.8 V with both inputs held at 0.3 V, and must be stored by the chip. We find it in two stages:
 
-1. A trim run at 27 C fits the drift of x1 over short windows at code 0, at each bit and at +31 and -31, which gives the die's offset at code 0, the step, the weight of every bit and both ends of the range. The offset bench runs it on the transistors for each die, and the dc bench runs it without the bit windows for each corner. Both apply the code nearest to minus the offset over the step.
+1. A trim run at 27 C fits the drift of x1 over short windows at code 0, at each bit and at +31 and -31, which gives the die's offset at code 0, the step, the weight of every bit and both ends of the range. The offset bench runs it on the transistors for each die, and the dc bench runs it without the bit windows for each corner. Both then run the search below in Icarus on the real-number model with that run's offset, step and bit weights (nominal weights where the run has no bit windows), and apply the code it settles on.
 2. On silicon the successive-approximation search (rtl/trim_sar.sv, described in the note *Trim search*) finds the code from dout alone. It runs on the modulator's clock and raises `done` after exactly 57,806 cycles (28.9 ms at 2 MHz).
 
 | port of trim_sar | direction | function |
@@ -114,48 +114,44 @@ The table gives each row of the sign-off configurations at each corner, with the
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst margin | first integrator | run |
 |---|---|---|---|---|---|---|---|---|
-| dc_typical (% FS) | at most 1 | 0.0113 | | | | 0.989 | extracted | CI |
-| dc_corners (% FS) | at most 1 | 0.0113 | 0.0482 | 0.0191 | 0.0072 | 0.952 | extracted | CI |
-| dc_wrong_decisions | 0 | 0 | 0 | 0 | 0 | met | extracted | CI |
-| model_agreement (% FS) | at most 0.3 | pending | pending | pending | pending | | model against extracted | pending, the model was not built at 4d6e110 |
+| dc_typical (% FS) | at most 1 | 0.0113 |  |  |  | 0.9887 | extracted | CI |
+| dc_corners (% FS) | at most 1 | 0.0113 | 0.0482 | 0.0191 | 0.0072 | 0.9518 | extracted | CI |
+| dc_wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI |
+| model_agreement (% FS) | at most 0.3 | 0.0121 | 0.0241 | 0.0000 | 0.0241 | 0.2759 | model against extracted | CI |
 | settle_diff (ns) | at most 200 | 140.3 | 184.7 | 170.3 | 109.9 | 15.3 | extracted | CI |
 | settle_cm (ns) | at most 200 | 91.3 | 146.8 | 163.7 | 56.1 | 36.3 | extracted | CI |
-| settle_extracted (ns), integrator1 configuration | at most 200 | 140.3 | 184.7 | 170.3 | 109.9 | 15.3 | extracted | pending (tool), figures of settle_diff in CI |
+| settle_extracted (ns), integrator1 configuration | at most 200 | 140.3 | 184.7 | 170.3 | 109.9 | 15.3 | extracted | pending (tool), the settle bench of the integrator1 configuration in CI |
 | pm_int1 (deg) | at least 55 | 67.7 | 66.8 | 66.3 | 68.3 | 11.3 | schematic pieces, extracted wiring lumped | CI |
 | pm_int2 (deg) | at least 55 | 70.7 | 70.1 | 69.7 | 71.1 | 14.7 | not in the bench | CI |
 | startup (cycles) | at most 20 | 14 | 15 | 16 | 14 | 4 | extracted | CI |
-| offset_trimmed (mV) | at most 0.3 | 0.179 | 0.200 | | 0.185 | 0.100 | extracted | CI |
-| offset_untrimmed (mV), stretch | at most 12 | 4.01 or less | 4.01 or less | | 4.01 | 7.99 | extracted | CI |
-| offset_range (mV), 27 C trim, -40 and 125 C, 1.62 and 1.98 V | at most 1.5 | 0.176 | | | | 1.324 | extracted | CI |
-| supply_typical (uA) | at most 500 | 357.2 | | | | 142.8 | extracted | CI |
+| offset_trimmed (mV), worst of 8 dice | at most 0.3 | 0.179 | 0.186 |  | 0.185 | 0.114 | extracted | CI |
+| offset_untrimmed (mV), stretch, worst of 8 dice | at most 12 | 3.90 | 3.83 |  | 4.01 | 7.99 | extracted | CI |
+| offset_range (mV), 27 C trim, -40 and 125 C, 1.62 and 1.98 V, worst of 32 | at most 1.5 | 0.176 |  |  |  | 1.324 | extracted | CI |
+| supply_typical (uA) | at most 500 | 357.2 |  |  |  | 142.8 | extracted | CI |
 | noise_inband (uVrms), stretch, estimate | at most 25 | 30.3 | 32.8 | 26.9 | 28.0 | missed by 7.8 | schematic pieces, extracted wiring lumped | CI, pending |
-| sndr_model (dB), stretch | at least 85 | pending | pending | pending | pending | | model | pending, the model was not built at 4d6e110 |
-| logic_bench (failures) | 0 | pending | | | | | model | pending, the trim logic was not built at 4d6e110 |
-| logic_reset (unknown outputs) | 0 | pending | | | | | RTL | pending, as logic_bench |
-| logic_route (violations) | 0 | pending | | | | | routed logic | pending, as logic_bench |
-| logic_setup (ns, slow and fast) | at least 0 | pending | | | | | routed logic | pending, as logic_bench |
-| logic_hold (ns, slow and fast) | at least 0 | pending | | | | | routed logic | pending, as logic_bench |
-| phase_delay_p1_fall (ns) | 3 to 8 | 5.11 | 6.68 | 6.42 | 3.96 | 0.96 | switch loads, schematic | phases |
-| phase_delay_p1_rise (ns) | 3 to 8 | 4.83 | 6.22 | 6.02 | 3.69 | 0.69 | switch loads, schematic | phases |
-| phase_delay_p2_fall (ns) | 3 to 8 | 4.92 | 6.36 | 6.05 | 3.85 | 0.85 | switch loads, schematic | phases |
-| phase_delay_p2_rise (ns) | 3 to 8 | 4.73 | 6.08 | 5.83 | 3.61 | 0.61 | switch loads, schematic | phases |
-| phase_gap_p1d_p2 (ns) | at least 5 | 16.7 | 15.3 | 15.3 | 17.9 | 10.3 | switch loads, schematic | phases |
-| phase_gap_p2d_p1 (ns) | at least 5 | 17.0 | 15.6 | 15.7 | 18.0 | 10.6 | switch loads, schematic | phases |
-| phase_edge_p1d (ns) | at most 1 | 0.42 | 0.58 | 0.48 | 0.31 | 0.42 | switch loads, schematic | phases |
-| phase_edge_p2d (ns) | at most 1 | not recorded | not recorded | not recorded | not recorded | | switch loads, schematic | none |
-| comparator_wrong_decisions | 0 | 0 | 0 | 0 | 0 | met | not in the bench | methods |
-| comparator_offset (mV), nominal die | -30 to 30 | 0 | 0 | 0 | 0 | 30 | not in the bench | methods, gear with trtol 1 |
-| comparator_offset_mismatch (mV) | -30 to 30 | -3.5 to 13.5 | not recorded | not recorded | not recorded | 16.5 | not in the bench | methods, gear with trtol 1 |
-| comparator_hysteresis (mV) | -2 to 2 | 1 | 1 | 1 | 1 | 1 | not in the bench | methods |
-| comparator_kickback (mV) | at most 20 | 10.663 | 12.8 or less | 9.5 | 12.726 | 7.274 | not in the bench | methods, ss_cold from crossings |
+| sndr_model (dB), stretch | at least 85 | 75.95 | 75.17 | 76.71 | 76.62 | missed by 9.8 | model | CI, pending |
+| logic_bench (failures) | 0 | 0 |  |  |  | 0 | model and RTL | CI |
+| logic_reset (unknown outputs) | 0 | 0 |  |  |  | 0 | RTL | CI |
+| logic_route (violations) | 0 | 0 |  |  |  | 0 | routed logic | CI |
+| logic_setup (ns, slow and fast) | at least 0 | 5.56 |  |  |  | 5.56 | routed logic | CI |
+| logic_hold (ns, slow and fast) | at least 0 | 0.09 |  |  |  | 0.09 | routed logic | CI |
+| phase_delay_p1_fall (ns) | 3 to 8 | 5.16 | 6.70 | 6.46 | 4.00 | 1.00 | not in the bench | CI |
+| phase_delay_p1_rise (ns) | 3 to 8 | 4.83 | 6.22 | 6.01 | 3.70 | 0.70 | not in the bench | CI |
+| phase_delay_p2_fall (ns) | 3 to 8 | 4.96 | 6.39 | 6.11 | 3.87 | 0.87 | not in the bench | CI |
+| phase_delay_p2_rise (ns) | 3 to 8 | 4.72 | 6.07 | 5.82 | 3.63 | 0.63 | not in the bench | CI |
+| phase_gap_p1d_p2 (ns) | at least 5 | 16.7 | 15.2 | 15.3 | 17.8 | 10.2 | not in the bench | CI |
+| phase_gap_p2d_p1 (ns) | at least 5 | 16.9 | 15.6 | 15.6 | 18.0 | 10.6 | not in the bench | CI |
+| phase_edge_p1d (ns) | at most 1 | 0.38 | 0.54 | 0.44 | 0.29 | 0.46 | not in the bench | CI |
+| phase_edge_p2d (ns) | at most 1 | 0.33 | 0.47 | 0.38 | 0.26 | 0.53 | not in the bench | CI |
+| comparator_wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | not in the bench | CI |
+| comparator_offset (mV), nominal die | -30 to 30 | 0.0 | 0.0 | 0.0 | 0.0 | 30.0 | not in the bench | CI |
+| comparator_offset_mismatch (mV), 8 dice | -30 to 30 | -4.0 to 13.5 |  |  |  | 16.5 | not in the bench | CI |
+| comparator_hysteresis (mV) | -2 to 2 | 1 | 1 | 1 | 1 | 1 | not in the bench | CI |
+| comparator_kickback (mV) | at most 20 | 10.66 | 9.02 | 9.55 | 12.73 | 7.27 | not in the bench | CI |
 
-The rows marked CI are the README's figures from the sign-off in CI of commit 4d6e110 (.ci/run in a fresh clone). The other runs are these:
+Every figure comes from the sign-off in CI of commit f05e756 (.ci/run in a fresh clone), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason.
 
-- phases: the phase_gen bench at each corner on the schematic, from the note *Delayed phases lagged past the non-overlap gap*.
-- methods: the comparator bench at each corner on the nominal die with trapezoids, trtol 1 and KLU, from the note *Integration method for the StrongARM*. Its offsets were taken in the same note under gear with trtol 1, with eight mismatch samples at tt only.
-- crossings: `make crossings`, whose ss_cold corner is the sign-off's, from the *Crossings* record.
-
-signoff labels every row "met on the schematic", because the blocks other than the first integrator have no layout. "extracted" means that the first integrator is Magic's extraction (capacitance only, fingers merged) and every other block is its schematic with estimated wire loads. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis. The offset before trim is given in the README only as its worst die (ff_cold sample 4), and offset_trimmed is not run at ss_cold, whose process is trimmed at ss_hot's 27 C point. The pending rows, with their reasons, are in signoff/pending.
+signoff labels every row "met on the schematic", because the blocks other than the first integrator have no layout. "extracted" means that the first integrator is Magic's extraction (capacitance only, fingers merged) and every other block is its schematic with estimated wire loads. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis. offset_trimmed is not run at ss_cold, whose process is trimmed at ss_hot's 27 C point. The pending rows, with their reasons, are in signoff/pending.
 
 ## Plots
 

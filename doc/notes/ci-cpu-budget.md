@@ -1,0 +1,51 @@
+# CI over its CPU budget on a slower machine
+
+The sign-off must take at most 150 CPU-minutes, so that it lands on a 2-core machine within 120
+minutes, and never more than 200. On the machine of the earlier CI runs the same benches took
+139.8 to 160.8 CPU-minutes. The machine of this run is about three times slower, single thread:
+a cycle of the first integrator stage at tt (reltol 1e-4, one run alone) took 7.6 s against
+2.2 s, twelve cycles of the modulator at tt took 84 s with one other run beside it, where ten had
+taken 20.7 s, and a plain Python loop of 2e7 additions took 4.7 s. At that speed the benches of the earlier CI need some 450
+CPU-minutes.
+
+## Cause
+
+Most of the time is ngspice's device evaluation in transient runs of the first integrator stage
+(the offset bench, 56 points, and the dc bench's trim runs) and of the whole modulator (the dc
+bench's 4 x 264 cycles, start-up and supply). The rows fix the work: 3 process corners and 4
+supply and temperature points with 8 mismatch samples each, 20 trimmed cycles a point, 256
+averaged cycles a corner. The modulator decks must keep trtol 1 and ngspice's charge floor, under
+which alone the StrongARM decides every input right (doc/notes/integration-method.md).
+
+## Attempts
+
+1. KLU in place of the sparse solver: a quarter less time on the same matrices, taken
+   (doc/notes/solver-klu.md).
+2. Trapezoids in place of gear with trtol 1 for the whole sign-off, a tenth less, taken; device
+   bypass (bypass=1), 15% less, not taken because the offset fit's residual rose from 4 to 32 uV
+   (doc/notes/solver-klu.md, doc/notes/integration-method.md).
+3. Offset windows sized by the x1 step's repeatability, one settle cycle after each code change,
+   and the start from each deck's own operating point: 63 cycles at a 27 C point and 39 at a
+   range point (doc/notes/offset-windows.md, doc/notes/offset-start.md).
+4. A charge floor of 0.3 pC in the offset decks, which hold no comparator, and windows of 2 cycles
+   for the larger bits: 33 and 13 cycles of run 1, at 0.56 of the Newton iterations a cycle, with
+   the nominal die's offset at tt within 1 uV of a tight reference. At ff_cold it read the offset
+   9 to 58 uV off and bit 0 up to 6% off, and withheld five dice, so it was taken out again
+   (doc/notes/offset-windows.md). The same floor in the modulator made the comparator decide
+   wrong.
+5. Integrator 2 of the offset stage replaced by its capacitor network with the summing nodes held
+   at VREFMID: 15% less CPU a cycle, but x1 moved by 11 uV after five cycles, because OTA2's
+   virtual ground is no longer modelled. Not taken.
+
+## Result
+
+The CI of f05e756, with the offset decks back at ngspice's own charge floor and the model, the
+trim search and its flow added, took 537.8 CPU-minutes and 5077 s of wall time on 8 cores of this
+machine. The offset bench took 366.6 CPU-minutes of ngspice against 94.4 in the CI of 4d6e110,
+and the dc bench 106.7 against 33.3, for the same simulations. What was added took about
+13 CPU-minutes here, so on the earlier machine the sign-off would take about 150 CPU-minutes.
+
+Under the rows' fixed work (corners, samples, points and windows), a cheaper cycle is what remains:
+a leaner phase generator (156 transistors, 100 of them in the trim selects, more than the first
+integrator's 117) and a comparator that the integration can follow at ngspice's default
+truncation-error control. The row stays open in signoff/pending with these figures.
