@@ -47,7 +47,7 @@ The offset bench (extracted first integrator, eight mismatch samples a corner) g
 
 The whole sign-off integrates by trapezoids with trtol 1, which the comparator needs, and solves with KLU (doc/notes/integration-method.md, doc/notes/solver-klu.md). The offset decks, which hold no comparator, leave trtol at 7 and set reltol 1e-4 for the trim runs and 2e-4 for the trimmed window (doc/notes/offset-windows.md). The noise deck goes back to the sparse solver, as ngspice runs no noise analysis under KLU. Every offset and dc run starts from an operating point of its own deck (doc/notes/offset-start.md).
 
-That CI ran on a machine about 3.7 times slower than the one of the CI of 4d6e110 with eight runs side by side (doc/notes/ci-cpu-budget.md). It took 537.8 CPU-minutes and 5077 s of wall time on 8 cores, far over the budget of 150, and signoff/pending keeps the row open. The offset bench took 366.6 CPU-minutes of ngspice over its 56 points (94.4 in the CI of 4d6e110), the dc bench 106.7 over its 4 corners (33.3 there), the sndr bench 1.6, and the trim logic's flow about 5. The longest single run was dc run 2 at ff_cold, 1504 s. A cycle of the first integrator stage at tt cost about 9.4 s (run 1, reltol 1e-4) and 8.6 s (run 2, 2e-4), and a cycle of the modulator 5.5 s at tt and 5.7 s at ff_cold, each with its operating point and eight runs side by side. The offset and dc benches did the same transistor work as in the CI of 4d6e110, and what this CI added (the model's block runs, the sndr bench, the trim search's testbench, reset test and flow, and two planted faults) took about 13 CPU-minutes here, so on the earlier machine the sign-off would take about 150 CPU-minutes, still without margin.
+That CI ran on a machine about 3.7 times slower than the one of the CI of 4d6e110 with eight runs side by side (doc/notes/ci-cpu-budget.md). It took 537.8 CPU-minutes and 5077 s of wall time on 8 cores, far over the budget of 150, and signoff/pending keeps the row open. The offset bench took 366.6 CPU-minutes of ngspice over its 56 points (94.4 in the CI of 4d6e110), the dc bench 106.7 over its 4 corners (33.3 there), the sndr bench 1.6 of ngspice, and the trim logic's flow took about 5 CPU-minutes when run alone. The longest single run was dc run 2 at ff_cold, 1504 s. A cycle of the first integrator stage at tt cost about 9.4 s (run 1, reltol 1e-4) and 8.6 s (run 2, 2e-4), and a cycle of the modulator 5.5 s at tt and 5.7 s at ff_cold, each with its operating point and eight runs side by side. The offset and dc benches did the same transistor work as in the CI of 4d6e110, and what this CI added (the model's block runs, the sndr bench, the trim search's testbench, reset test and flow, and two planted faults) took about 13 CPU-minutes here, so on the earlier machine the sign-off would take about 150 CPU-minutes, still without margin.
 
 ## Commands
 
