@@ -242,14 +242,7 @@ proc model_run::head {point title} {
 }
 
 proc model_run::references {} {
-    return [list "" "* BENCH SOURCES, REFERENCES AND BIASES" \
-                "vdd VDD 0 {vdd}" \
-                "vbs bench_supply 0 {vdd}" \
-                "vrs vref_source 0 0.6" \
-                "rrs vref_source vref 100" \
-                "ibs bench_supply ibias 10u" \
-                "rbs bench_supply ibias 10meg" \
-                "cbs bench_supply ibias 1p" \
+    return [list "" "* BENCH SOURCES, REFERENCES AND BIASES" {*}[modulator_run::supply_sources] \
                 "xref vref VREFMID TRIMP TRIMN VCMO VDD 0 ref_ladder" \
                 "xbias ibias vbp vbpc vbnc vbn VDD 0 bias_gen" ""]
 }

@@ -109,6 +109,18 @@ proc modulator_run::trim_sources {schedule vdd} {
 
 # DECK
 
+# Supply, the 0.6 V reference through 100 Ohm and the 10 uA bias current with its source's
+# 10 MOhm and 1 pF
+proc modulator_run::supply_sources {} {
+    return [list "vdd VDD 0 {vdd}" \
+                "vbs bench_supply 0 {vdd}" \
+                "vrs vref_source 0 0.6" \
+                "rrs vref_source vref 100" \
+                "ibs bench_supply ibias 10u" \
+                "rbs bench_supply ibias 10meg" \
+                "cbs bench_supply ibias 1p"]
+}
+
 # 0.3 V, or the corner's vincm where a crossing sets one
 proc modulator_run::input_common_mode {} {
     foreach name {SIGNOFF_VINCM SIGNOFF_vincm} {
@@ -197,14 +209,7 @@ proc modulator_run::deck {title point temp vdd vin schedule settings {start ""}}
     set extracted [extracted_integrator [dict get $point netlist]]
     lappend lines ""
 
-    lappend lines "* BENCH SOURCES" \
-        "vdd VDD 0 {vdd}" \
-        "vbs bench_supply 0 {vdd}" \
-        "vrs vref_source 0 0.6" \
-        "rrs vref_source vref 100" \
-        "ibs bench_supply ibias 10u" \
-        "rbs bench_supply ibias 10meg" \
-        "cbs bench_supply ibias 1p" \
+    lappend lines "* BENCH SOURCES" {*}[supply_sources] \
         "vp1 phi1_source 0 pulse(0 {vdd} 0 2n 2n 226n 500n)" \
         "rp1 phi1_source phi1 100" \
         "vp2 phi2_source 0 pulse(0 {vdd} 250n 2n 2n 226n 500n)" \
