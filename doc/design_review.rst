@@ -6,7 +6,10 @@ They worked concrete cases by hand and with the loop's difference equations. The
 R1 to R11, all folded into the plan before the first circuit. A second reading of the plan gave S1
 and S2, which were checked against the circuit here. The first circuit was then reviewed with its
 comparator and modulator run on decks made from the project's own, which gave T1 to T7, repaired in
-the circuit and benches. Each row names the bench or test that covers it.
+the circuit and benches. The drawn and extracted first integrator was reviewed in turn, with
+short runs of the project's own stage deck and window fit, which gave U1 to U6, and a reading of
+their repair by hand and with the loop's difference equations gave V1 to V5. Each row names the
+bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +32,8 @@ the circuit and benches. Each row names the bench or test that covers it.
        4096-cycle count resolves only 0.29 mV.
      - Triangular count over 8192 cycles a decision, and a seventh decision between c and c + 1 that
        keeps the smaller residual (a tie keeps c).
-     - not built yet: the trim logic and its bench are pending
+     - logic bench on the model (offsets across the range, both signs, the ends, half steps,
+       +0.35 mV, a step 2% off); doc/notes/trim-search.md
    * - R3
      - serious
      - Shorted inputs with a 20-cycle window whose bits sum to +-2. With the nominal a1 VREF, a 0.33%
@@ -159,3 +163,83 @@ the circuit and benches. Each row names the bench or test that covers it.
      - loop_post's zero-to-pole figure read the 10 GHz feedthrough, not CC/Cf^2.
      - Dropped. The loop margin with the feedforward zero is the row's figure.
      - loop_int1, loop_int2
+   * - U1
+     - serious
+     - Input common mode 0.2 or 0.4 V on the extracted first integrator: the summing nodes sit
+       about 57 mV from VREFMID, and sp and sn see 112.8 and 124.9 fF to the switched top-plate
+       nets. Nominal die at tt, code 0: -887 uV at 0.2 V, -41 uV at 0.3 V, +802 uV at 0.4 V.
+     - Cs1's top plates are joined to each other in phase 1 instead of reset to VREFMID, so Cs1
+       takes no common-mode charge and the trim units' resets hold the summing nodes. The top-plate
+       routes are mirrored so that the two top-plate nets carry equal parasitics.
+     - offset_cm bench at every corner on the extracted first integrator (offset and summing-node
+       shifts at 0.2 and 0.4 V); coupling bench; doc/notes/layout-common-mode-balance.md
+   * - U2
+     - moderate
+     - A range point searched after a shorter 27 C run with nominal weights, the trim point after a
+       longer one with measured weights: at -6.05 mV the two chose codes 15 and 16.
+     - Every point of a die runs the same 27 C schedule (8 settle cycles, code 0 and +-31) and the
+       search takes the measured step with nominal weights. The bit windows run on the nominal die
+       at every corner.
+     - test of the schedule's independence of the point; offset_cm bench's bit rows;
+       doc/notes/one-code-a-die.md
+   * - U3
+     - moderate
+     - The model's 256-cycle DC average did not move for a 100 mV comparator offset and moved one
+       window bit for a1 = 0.35, a2 = 0.7 or 5% unsettled steps, so model_agreement cannot see the
+       parameters that SNDR depends on.
+     - One-step predictions of x1 and x2 from the transistor run's own states through the model's
+       update, and the model's comparator checked on the transistor's x2 at each decision. The trim
+       search runs on the corner's whole model.
+     - dc bench rows model_state_x1, model_state_x2 and model_comparator at every corner, with
+       tests that move each parameter
+   * - U4
+     - minor
+     - The dc error was scaled by vref inside the macro, which takes the ladder's own load on vref
+       (about 0.18% FS at 0.3 V in) out of the figure.
+     - error_pct_fs against the bench's 0.6 V, the internal figure printed beside it.
+     - dc bench, dc_typical and dc_corners
+   * - U5
+     - minor
+     - Settling was measured only for a step about mid-range, where x1 reaches 0.83 V at the dc row.
+     - A second full step in the settle bench, ending at +0.83 V.
+     - settle bench row settle_top at every corner, extracted
+   * - U6
+     - minor
+     - trim_sar's start held high restarted the search after done and cleared the code.
+     - A search starts on a rising start only.
+     - logic bench case with start held high
+   * - V1
+     - serious
+     - Symmetric wiring leaves the MIM units' own mismatch: at 0.4 V in the summing nodes move
+       57 mV, and a 0.9% unit sigma gives about 0.115 mV sigma of offset at each common-mode end,
+       which the 27 C trim cannot remove.
+     - The summing nodes' common mode no longer follows the input's (joined top plates, as U1), so
+       Cs1's mismatch carries no common-mode charge.
+     - offset_cm bench: summing-node common-mode shift within 5 mV at 0.2 and 0.4 V, every corner
+   * - V2
+     - serious
+     - A 1 fF bound a pair lets four pairs add to 3.6 fF, 0.25 mV at a common-mode end.
+     - The coupling table bounds sums, within 0.3 fF: each top-plate net's total parasitic against
+       the other's, and each summing node's couplings to the switched nets against the other's. The
+       common-mode rows are shifts from the same die's 0.3 V figure, at most 25 uV.
+     - coupling bench rows; offset_cm bench rows
+   * - V3
+     - serious
+     - The model driven open loop by the transistor bitstream integrates any DC difference: 100 uV
+       puts x1 2% off and x2 far off, and an imposed y never exercises the comparator offset.
+     - One-step predictions from the transistor's own states, and the comparator checked apart (as
+       U3).
+     - dc bench state rows at every corner, with tests
+   * - V4
+     - serious
+     - The repairs did not fit 4,200 simulated cycles (5,000 to 5,200 with the full schedule at
+       every point).
+     - The short 27 C schedule at every point, the bit windows on the nominal die at each corner.
+     - simulated cycles printed by .ci/run from the run folders (scripts/cycle_count.tcl), which
+       fails past 4,200
+   * - V5
+     - moderate
+     - Rerouting for balance can add crossings of trim bottom-plate buses by top-plate wires and
+       move bit 0 past the bench's 3% gate.
+     - The coupling table holds every trim bus against every top-plate net.
+     - coupling bench; bit rows of the offset_cm bench on the nominal die
