@@ -81,6 +81,19 @@ module trim_sar (
     assign step_up = &kept ? kept : kept + 1'b1;
     assign better = residual < best;
 
+    // START
+
+    // A search begins on a rising start only, so a start held high after done keeps the code.
+    logic start_held;
+    logic start_rise;
+
+    assign start_rise = start && !start_held;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) start_held <= 1'b0;
+        else start_held <= start;
+    end
+
     // SEARCH
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -97,7 +110,7 @@ module trim_sar (
             busy <= 1'b0;
             done <= 1'b0;
         end else if (!busy) begin
-            if (start) begin
+            if (start_rise) begin
                 phase <= SETTLE;
                 position <= '0;
                 decision <= '0;

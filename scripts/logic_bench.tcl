@@ -3,10 +3,10 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval logic_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable sources {tests/logic/trim_sar_bench.sv rtl/trim_sar.sv model/dsm2_model.sv}
+    variable sources {tests/logic/trim_sar_bench.sv model/dsm2_search.sv rtl/trim_sar.sv model/dsm2_model.sv}
     variable top trim_sar_bench
     variable columns {name offset_mv step_mv w0 w1 w2 w3 w4 noise_uv seed rule}
-    variable rules {nearest}
+    variable rules {nearest held_start}
 }
 
 # CASES
@@ -78,9 +78,12 @@ proc logic_bench::parameters {case} {
         W3 [dict get $case w3] W4 [dict get $case w4] \
         NOISE [expr {[dict get $case noise_uv] * 1e-6}] \
         SEED [dict get $case seed]]
+    if {[dict get $case rule] eq "held_start"} {
+        lappend values HOLD_START 1
+    }
     set arguments {}
     foreach {name value} $values {
-        if {$name ne "SEED"} {
+        if {$name ni {SEED HOLD_START}} {
             set value [format %.10e $value]
         }
         lappend arguments -P$top.$name=$value

@@ -14,10 +14,10 @@ module trim_sar_bench;
     parameter real W4 = 16.0;
     parameter real NOISE = 3.6e-4;             // input-referred rms a sample (V)
     parameter integer SEED = 1;
+    parameter bit HOLD_START = 1'b0;           // start stays high after the search
 
-    localparam real PERIOD = 500.0;            // 2 MHz (ns)
     localparam integer SEARCH_CYCLES = 7 * (64 + 8192 + 2);
-    localparam integer LIMIT_CYCLES = SEARCH_CYCLES + 100;
+    localparam integer HELD_CYCLES = 100;      // watched after done with start held
 
     // ACCEPTANCE
 
@@ -42,22 +42,9 @@ module trim_sar_bench;
         return code[5] ? -integer'(code[4:0]) : integer'(code[4:0]);
     endfunction
 
-    // MODULATOR AND SEARCH
+    // SEARCH ON THE MODEL
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       start = 1'b0;
-    logic       y;
-    logic       dout = 1'b0;
-    logic [5:0] trim;
-    logic       busy;
-    logic       done;
-    real        x1;
-    real        x2;
-
-    always #(PERIOD / 2.0) clk = ~clk;
-
-    dsm2_model #(
+    dsm2_search #(
         .OFFSET(OFFSET),
         .STEP(STEP),
         .W0(W0),
@@ -66,55 +53,26 @@ module trim_sar_bench;
         .W3(W3),
         .W4(W4),
         .NOISE(NOISE),
-        .SEED(SEED)
-    ) modulator (
-        .clk(clk),
-        .rst_n(rst_n),
-        .vin(0.0),
-        .trim(trim),
-        .y(y),
-        .x1(x1),
-        .x2(x2)
-    );
+        .SEED(SEED),
+        .HOLD_START(HOLD_START),
+        .REPORT(1'b0)
+    ) run ();
 
-    // The model sets y at the rising edge, where the search samples it. The output latch holds
-    // each decision until the next edge, so the testbench passes y on at the falling edge.
-    always @(negedge clk) dout <= y;
+    // CHECK
 
-    trim_sar search (
-        .clk(clk),
-        .rst_n(rst_n),
-        .start(start),
-        .dout(dout),
-        .trim(trim),
-        .busy(busy),
-        .done(done)
-    );
-
-    // RUN
-
-    integer cycles;
     integer code;
     integer nearest;
+    integer kept;
     real residual;
     real nearest_residual;
     logic [5:0] candidate;
+    logic [5:0] found;
+    logic accepted;
 
     initial begin
-        repeat (4) @(negedge clk);
-        rst_n = 1'b1;
-        @(negedge clk);
-        start = 1'b1;
-        @(negedge clk);
-        start = 1'b0;
-
-        cycles = 0;
-        while (!done && cycles < LIMIT_CYCLES) begin
-            @(negedge clk);
-            cycles = cycles + 1;
-        end
-        if (!done) begin
-            $display("verdict fail reason no_done cycles %0d", cycles);
+        wait (run.finished);
+        if (!run.done) begin
+            $display("verdict fail reason no_done cycles %0d", run.cycles);
             $finish;
         end
 
@@ -129,13 +87,24 @@ module trim_sar_bench;
                 nearest = signed_code(candidate);
             end
         end
-        code = signed_code(trim);
-        residual = OFFSET + trim_offset(trim);
+        found = run.trim;
+        code = signed_code(found);
+        residual = OFFSET + trim_offset(found);
+        accepted = $abs(residual) <= $abs(nearest_residual) + TOLERANCE && !run.busy && run.cycles == SEARCH_CYCLES;
 
-        $display("verdict %s code %0d nearest %0d residual_uv %.3f nearest_uv %.3f tolerance_uv %.3f cycles %0d busy %b",
-                 ($abs(residual) <= $abs(nearest_residual) + TOLERANCE && !busy && cycles == SEARCH_CYCLES)
-                     ? "pass" : "fail",
-                 code, nearest, residual * 1.0e6, nearest_residual * 1.0e6, TOLERANCE * 1.0e6, cycles, busy);
+        // A start held high must not begin another search, which would clear the code.
+        kept = 0;
+        if (HOLD_START) begin
+            repeat (HELD_CYCLES) begin
+                @(negedge run.clk);
+                if (run.done && !run.busy && run.trim == found) kept = kept + 1;
+            end
+            accepted = accepted && kept == HELD_CYCLES;
+        end
+
+        $display("verdict %s code %0d nearest %0d residual_uv %.3f nearest_uv %.3f tolerance_uv %.3f cycles %0d busy %b held %0d",
+                 accepted ? "pass" : "fail",
+                 code, nearest, residual * 1.0e6, nearest_residual * 1.0e6, TOLERANCE * 1.0e6, run.cycles, run.busy, kept);
         $finish;
     end
 

@@ -8,7 +8,7 @@ trim_sar (rtl/trim_sar.sv) chooses the first integrator's trim code from the mod
 |---|---|---|---|
 | clk | input | 1 | modulator clock, 2 MHz |
 | rst_n | input | 1 | asynchronous reset, active low |
-| start | input | 1 | starts a search when high at a rising edge of clk while busy is low |
+| start | input | 1 | starts a search when it rises, seen as low at one rising edge of clk and high at the next, while busy is low |
 | dout | input | 1 | modulator bitstream, 1 while the feedback is +VREF |
 | trim | output | 6 | trim code, trim[5] negative and trim[4:0] the magnitude (-31 to +31) |
 | busy | output | 1 | high from the edge that takes start to the edge that raises done |
@@ -25,7 +25,7 @@ Every output comes from a register, so trim changes only at rising edges of clk 
 | count per decision | 8192 cycles, triangular weights 1 to 4096 to 1 |
 | decision | 8258 cycles (wait, count, one cycle to resolve, one to decide) |
 | start to done | 57,806 cycles after the edge that takes start (28.9 ms at 2 MHz) |
-| a start held high | restarts the search at the edge after done rises |
+| a start held high | starts one search only, and done and the code stay until start falls and rises again |
 
 The trim code under test changes at the edge that ends each decision, and the code found is applied at the edge that raises done.
 

@@ -32,10 +32,10 @@ The search assumes a monotonic trim. If a bit weighed less than the sum of the b
 
 ## Verification
 
-The logic bench (scripts/logic_bench.tcl, testbench tests/logic/trim_sar_bench.sv) runs the search in Icarus on the real-number model with shorted inputs, once for each case of tests/cases/trim_search.txt. Each case gives the model's offset, trim step, bit weights, noise and seed. The testbench computes the residual of every code from the case's own parameters and passes the case when the code found leaves a residual within 4 sqrt(2) times one count's rms noise, plus 1 uV, of the smallest. It also requires done after exactly 57,806 cycles.
+The logic bench (scripts/logic_bench.tcl, testbench tests/logic/trim_sar_bench.sv) runs the search in Icarus on the real-number model with shorted inputs, once for each case of tests/cases/trim_search.txt. The loop of model and search is model/dsm2_search.sv, which the product path's search also runs, and the testbench around it holds the checks. Each case gives the model's offset, trim step, bit weights, noise and seed. The testbench computes the residual of every code from the case's own parameters and passes the case when the code found leaves a residual within 4 sqrt(2) times one count's rms noise, plus 1 uV, of the smallest. It also requires done after exactly 57,806 cycles.
 
-The 23 cases cover both signs across the range, the ends at +-12 mV and +13 mV beyond them, exact half steps (where either neighbour passes), a whole 16 steps, +-0.35 mV, steps 2% long and short, bit weights up to 2.4% off, no noise and twice the noise. Every case passed in `signoff sim signoff/dsm2.toml logic_bench` (model, RTL), each on the nearest code or on an equal neighbour at a half step.
+The 24 cases cover both signs across the range, the ends at +-12 mV and +13 mV beyond them, exact half steps (where either neighbour passes), a whole 16 steps, +-0.35 mV, steps 2% long and short, bit weights up to 2.4% off, no noise and twice the noise. One case holds start high from the first edge on, and then also requires done, busy and the code to stay for 100 cycles after done. Every case passed in `signoff sim signoff/dsm2.toml logic_bench` (model, RTL), each on the nearest code or on an equal neighbour at a half step.
 
-The planted fault tests/faults/trim_keep_sign.patch keeps a magnitude bit whenever the count is not above half, which is right for a positive trim only. With it applied to a copy, the logic bench failed 14 of the 23 cases: every case with a positive offset, and the zero case, whose count at code 0 came out above half through the noise.
+The planted fault tests/faults/trim_keep_sign.patch keeps a magnitude bit whenever the count is not above half, which is right for a positive trim only. With it applied to a copy, the logic bench failed 14 of the 24 cases: every case with a positive offset, and the zero case, whose count at code 0 came out above half through the noise.
 
 The script's own tests run a case with bit 4 1.5 steps short at -14.8 steps without noise, where code 16 lies below code 15. The search ends on 16 with a residual of 0.3 steps against 0.2 steps at 15, and the bench must count it as a failure.
