@@ -42,7 +42,7 @@ proc dc_run::main {} {
 
     # RUN 1: CODE AT 27 C AND 1.8 V
     set trim [offset_run::trim $point dc_run1 "dc run 1: trim at 27 C and 1.8 V, shorted inputs" 0]
-    set code [trim_search::code [dict get $point folder] dc_search $trim]
+    set code [trim_search::code $point dc_search $trim]
 
     # RUN 2: DC INPUT AT THE POINT
     set temp [dict get $point temp]
@@ -76,7 +76,7 @@ proc dc_run::main {} {
     modulator_run::figure step_mv [expr {[dict get $trim step] * 1e3}]
     modulator_run::figure code $code %d
     modulator_run::figure nearest_code [dict get $trim code] %d
-    modulator_run::remark "The code is the successive-approximation search's, run in Icarus on the real-number model with run 1's offset and step and nominal bit weights; nearest_code is the nearest integer to minus the offset over the step."
+    modulator_run::remark "The code is the successive-approximation search's, run in Icarus on the real-number model of block runs at 27 C and 1.8 V with run 1's offset and step and nominal bit weights; nearest_code is the nearest integer to minus the offset over the step."
     set reasons [modulator_run::trim_reasons $trim]
     foreach reason $reasons {
         modulator_run::remark "The trim run at 27 C and 1.8 V is suspect, as $reason."

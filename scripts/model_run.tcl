@@ -438,9 +438,24 @@ proc model_run::noise_run {point} {
         ".endc" ".end"
     run $point model_noise "[join $lines \n]\n"
 
-    # noise_post.tcl reads noise.dat in SIGNOFF_DIR, which is the point's folder
+    # noise_post.tcl reads noise.dat in SIGNOFF_DIR and takes kT/C at SIGNOFF_TEMP. Both are set
+    # to the point's for the call, as the trim search runs its blocks at 27 C in a folder of its own.
     set options [noise_options]
-    if {[catch {exec [info nameofexecutable] [file join $root scripts noise_post.tcl] {*}$options 2>@1} output]} {
+    set saved {}
+    foreach {name value} [list SIGNOFF_DIR $folder SIGNOFF_TEMP [dict get $point temp]] {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        set ::env($name) $value
+    }
+    set failed [catch {exec [info nameofexecutable] [file join $root scripts noise_post.tcl] {*}$options 2>@1} output]
+    foreach name {SIGNOFF_DIR SIGNOFF_TEMP} {
+        unset ::env($name)
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        }
+    }
+    if {$failed} {
         error "the noise estimate failed: $output"
     }
     set inband [expr {[dict get [measure::log_values $output inband_uv] inband_uv] * 1e-6}]
