@@ -19,7 +19,7 @@ all: netlists
 
 # Debian packages that the project calls, installed only where missing. The simulator, schematic
 # editor, layout tools, kit and sign-off tool are the machine's own.
-APT_TOOLS := tclsh:tcl make:make patch:patch rsync:rsync magick:imagemagick iverilog:iverilog vvp:iverilog
+APT_TOOLS := tclsh:tcl make:make patch:patch rsync:rsync gnuplot:gnuplot-nox iverilog:iverilog vvp:iverilog
 deps:
 	@missing=""; for pair in $(APT_TOOLS); do command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; done; \
 	echo 'package require csv' | tclsh >/dev/null 2>&1 || missing="$$missing tcllib"; \
@@ -139,8 +139,10 @@ clean:
 # PLOTS
 
 # The datasheet's plots, from bench runs of their own outside CI: the extracted first integrator
-# at ss_hot, its slowest corner, and OTA1's loop gain in both phases at tt.
-PLOT := tclsh scripts/plot.tcl
+# at ss_hot, its slowest corner, and OTA1's loop gain in both phases at tt. scripts/plot.tcl takes
+# the columns out of the bench data and the scripts in scripts/plots draw them with gnuplot.
+COLUMNS := tclsh scripts/plot.tcl columns
+GNUPLOT_STYLE := scripts/plots/style.gp
 SETTLE_RUN := build/plots/settle/spec/settle/ss_hot
 LOOP_RUN := build/plots/loop_int1/spec/loop_int1/tt
 PLOTS := doc/settle_worst.png doc/settle_error_worst.png doc/loop_gain_int1.png doc/loop_phase_int1.png
@@ -160,36 +162,23 @@ $(LOOP_RUN)/loop_p1.dat $(LOOP_RUN)/loop_p2.dat &: benches/loop_int1.sp $(wildca
 	signoff sim signoff/dsm2.toml loop_int1 --corner tt --out build/plots/loop_int1
 	@test -s $(LOOP_RUN)/loop_p1.dat -a -s $(LOOP_RUN)/loop_p2.dat || { echo "loop_int1 left no loop data"; exit 1; }
 
-doc/settle_worst.png: $(SETTLE_RUN)/settle.dat scripts/plot.tcl
-	$(PLOT) columns $< --x time --y x1d --from 3.2e-6 --x-scale 1e6 > build/plots/x1d.txt
-	$(PLOT) line --out $@ --title "First integrator after full steps, extracted, ss_hot" \
-	  --x-label "time (us)" --y-label "x1 differential (V)" --data build/plots/x1d.txt
+doc/settle_worst.png: $(SETTLE_RUN)/settle.dat scripts/plot.tcl scripts/plots/settle_worst.gp $(GNUPLOT_STYLE)
+	$(COLUMNS) $< --x time --y x1d --from 3.2e-6 --x-scale 1e6 > build/plots/x1d.txt
+	gnuplot -e "data='build/plots/x1d.txt'; out='$@'" scripts/plots/settle_worst.gp || { rm -f $@; exit 1; }
 
 # The measured phase 2 runs from p2 rising through 10% of its swing (4.252 us) to p2 falling
 # through 90% (4.480 us) at ss_hot, as settle_post.tcl takes it. Retime both if the bench changes.
-doc/settle_error_worst.png: $(SETTLE_RUN)/settle.dat scripts/plot.tcl
-	$(PLOT) columns $< --x time --y x1d --form error --from 4.25198e-6 --to 4.48004e-6 \
+doc/settle_error_worst.png: $(SETTLE_RUN)/settle.dat scripts/plot.tcl scripts/plots/settle_error_worst.gp $(GNUPLOT_STYLE)
+	$(COLUMNS) $< --x time --y x1d --form error --from 4.25198e-6 --to 4.48004e-6 \
 	  --x-origin 4.25198e-6 --x-scale 1e9 --y-scale 1e3 > build/plots/settle_error.txt
-	$(PLOT) line --out $@ --title "Settling of the last full step, extracted, ss_hot" \
-	  --x-label "time from phase 2 (ns)" --y-label "distance from the settled x1 (mV)" \
-	  --y-log --y-range 0.01:1000 --mark-y "0.6:0.1% of a full step" --mark-x "200:200 ns" \
-	  --data build/plots/settle_error.txt
+	gnuplot -e "data='build/plots/settle_error.txt'; out='$@'" scripts/plots/settle_error_worst.gp || { rm -f $@; exit 1; }
 
-doc/loop_gain_int1.png: $(LOOP_RUN)/loop_p1.dat $(LOOP_RUN)/loop_p2.dat scripts/plot.tcl
-	$(PLOT) columns $(LOOP_RUN)/loop_p2.dat --x frequency --y gl --form db > build/plots/gain_p2.txt
-	$(PLOT) columns $(LOOP_RUN)/loop_p1.dat --x frequency --y gl --form db > build/plots/gain_p1.txt
-	$(PLOT) line --out $@ --title "OTA1 loop gain in the first integrator, tt" \
-	  --x-label "frequency (Hz)" --y-label "loop gain (dB)" --x-log --mark-y 0 \
-	  --data build/plots/gain_p2.txt --label "phase 2, integrating" \
-	  --data build/plots/gain_p1.txt --label "phase 1, holding"
-
-doc/loop_phase_int1.png: $(LOOP_RUN)/loop_p1.dat $(LOOP_RUN)/loop_p2.dat scripts/plot.tcl
-	$(PLOT) columns $(LOOP_RUN)/loop_p2.dat --x frequency --y gl --form phase > build/plots/phase_p2.txt
-	$(PLOT) columns $(LOOP_RUN)/loop_p1.dat --x frequency --y gl --form phase > build/plots/phase_p1.txt
-	$(PLOT) line --out $@ --title "OTA1 loop phase in the first integrator, tt" \
-	  --x-label "frequency (Hz)" --y-label "loop phase (deg)" --x-log --mark-y -180 \
-	  --data build/plots/phase_p2.txt --label "phase 2, integrating" \
-	  --data build/plots/phase_p1.txt --label "phase 1, holding"
+doc/loop_gain_int1.png doc/loop_phase_int1.png: doc/loop_%_int1.png: $(LOOP_RUN)/loop_p1.dat $(LOOP_RUN)/loop_p2.dat \
+                                                                    scripts/plot.tcl scripts/plots/loop_int1.gp $(GNUPLOT_STYLE)
+	$(COLUMNS) $(LOOP_RUN)/loop_p2.dat --x frequency --y gl --form $(if $(filter gain,$*),db,phase) > build/plots/$*_p2.txt
+	$(COLUMNS) $(LOOP_RUN)/loop_p1.dat --x frequency --y gl --form $(if $(filter gain,$*),db,phase) > build/plots/$*_p1.txt
+	gnuplot -e "phase2='build/plots/$*_p2.txt'; phase1='build/plots/$*_p1.txt'; out='$@'; quantity='$*'" \
+	  scripts/plots/loop_int1.gp || { rm -f $@; exit 1; }
 
 # TRIM LOGIC
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+package require math::fourier
 
 namespace eval spectrum {
     variable pi [expr {acos(-1)}]
@@ -35,93 +36,29 @@ proc spectrum::check_length {count} {
     }
 }
 
-# FFT
+# POWER SPECTRUM
 
-# Radix 2, in place, decimation in time. Returns the real and imaginary parts.
-proc spectrum::fft {real imaginary} {
-    variable pi
-    set count [llength $real]
-    check_length $count
-    if {[llength $imaginary] != $count} {
-        error "[llength $imaginary] imaginary parts for $count real parts"
-    }
-
-    # BIT REVERSAL
-    set bits 0
-    while {(1 << $bits) < $count} {
-        incr bits
-    }
-    set reversed 0
-    for {set index 0} {$index < $count} {incr index} {
-        if {$index < $reversed} {
-            set swap [lindex $real $index]
-            lset real $index [lindex $real $reversed]
-            lset real $reversed $swap
-            set swap [lindex $imaginary $index]
-            lset imaginary $index [lindex $imaginary $reversed]
-            lset imaginary $reversed $swap
-        }
-        set mask [expr {$count >> 1}]
-        while {$mask > 0 && ($reversed & $mask)} {
-            set reversed [expr {$reversed ^ $mask}]
-            set mask [expr {$mask >> 1}]
-        }
-        set reversed [expr {$reversed | $mask}]
-    }
-
-    # TWIDDLES
-    set half [expr {$count / 2}]
-    set cosines {}
-    set sines {}
-    for {set k 0} {$k < $half} {incr k} {
-        set angle [expr {-2.0 * $pi * $k / $count}]
-        lappend cosines [expr {cos($angle)}]
-        lappend sines [expr {sin($angle)}]
-    }
-
-    # BUTTERFLIES
-    for {set size 2} {$size <= $count} {set size [expr {$size * 2}]} {
-        set span [expr {$size / 2}]
-        set stride [expr {$count / $size}]
-        for {set start 0} {$start < $count} {incr start $size} {
-            for {set j 0} {$j < $span} {incr j} {
-                set top [expr {$start + $j}]
-                set bottom [expr {$top + $span}]
-                set c [lindex $cosines [expr {$j * $stride}]]
-                set s [lindex $sines [expr {$j * $stride}]]
-                set br [lindex $real $bottom]
-                set bi [lindex $imaginary $bottom]
-                set tr [expr {$br * $c - $bi * $s}]
-                set ti [expr {$br * $s + $bi * $c}]
-                set ar [lindex $real $top]
-                set ai [lindex $imaginary $top]
-                lset real $bottom [expr {$ar - $tr}]
-                lset imaginary $bottom [expr {$ai - $ti}]
-                lset real $top [expr {$ar + $tr}]
-                lset imaginary $top [expr {$ai + $ti}]
-            }
-        }
-    }
-    return [list $real $imaginary]
-}
-
-# Power of each bin from DC to half the rate, through a Hann window. The mean
+# Power of each bin from DC to half the rate, through a Hann window, by tcllib's FFT. The mean
 # is kept, so a DC level lands in bins 0 and 1.
 proc spectrum::power {samples} {
     variable pi
     set count [llength $samples]
     check_length $count
     measure::require_numbers $samples "samples"
-    set real {}
+    set windowed {}
     set index 0
     foreach sample $samples {
-        lappend real [expr {$sample * 0.5 * (1.0 - cos(2.0 * $pi * $index / $count))}]
+        lappend windowed [expr {$sample * 0.5 * (1.0 - cos(2.0 * $pi * $index / $count))}]
         incr index
     }
-    lassign [fft $real [lrepeat $count 0.0]] real imaginary
+    set bins [math::fourier::dft $windowed]
+    if {[llength $bins] != $count} {
+        error "the FFT gave [llength $bins] bins for $count samples"
+    }
     set powers {}
-    for {set k 0} {$k <= $count / 2} {incr k} {
-        lappend powers [expr {[lindex $real $k] ** 2 + [lindex $imaginary $k] ** 2}]
+    foreach bin [lrange $bins 0 [expr {$count / 2}]] {
+        lassign $bin real imaginary
+        lappend powers [expr {$real ** 2 + $imaginary ** 2}]
     }
     return $powers
 }

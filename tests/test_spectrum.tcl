@@ -21,22 +21,26 @@ proc tone_record {count tones {sigma 0} {seed 11}} {
     return $samples
 }
 
-# FFT
+# POWER SPECTRUM
 
-# Against the DFT sum on 16 points
-test spectrum_fft_known {
+# Under the Hann window a cosine of amplitude A on bin k of N samples gives A N/4 in bin k and
+# A N/8 in each neighbour, and a level c gives c N/2 in bin 0 and c N/4 in bin 1.
+test spectrum_power_known {
     set pi [expr {acos(-1)}]
-    set real {0.3 -1.2 0.7 2.0 0.0 0.5 -0.4 1.1 0.9 -0.6 0.2 0.0 -1.5 0.8 0.4 -0.1}
-    lassign [spectrum::fft $real [lrepeat 16 0.0]] fft_real fft_imaginary
-    for {set k 0} {$k < 16} {incr k} {
-        set sum_real 0.0
-        set sum_imaginary 0.0
-        for {set n 0} {$n < 16} {incr n} {
-            set sum_real [expr {$sum_real + [lindex $real $n] * cos(-2.0 * $pi * $k * $n / 16)}]
-            set sum_imaginary [expr {$sum_imaginary + [lindex $real $n] * sin(-2.0 * $pi * $k * $n / 16)}]
-        }
-        expect_near [lindex $fft_real $k] $sum_real 1e-12 "real part of bin $k"
-        expect_near [lindex $fft_imaginary $k] $sum_imaginary 1e-12 "imaginary part of bin $k"
+    set count 64
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend samples [expr {0.2 + 0.8 * cos(2.0 * $pi * 5 * $n / $count + 0.7)}]
+    }
+    set powers [spectrum::power $samples]
+    expect_equal [llength $powers] 33 "bins from DC to half the rate"
+    expect_near [lindex $powers 0] [expr {(0.2 * $count / 2) ** 2}] 1e-9 "DC bin"
+    expect_near [lindex $powers 1] [expr {(0.2 * $count / 4) ** 2}] 1e-9 "bin beside DC"
+    expect_near [lindex $powers 5] [expr {(0.8 * $count / 4) ** 2}] 1e-9 "tone bin"
+    expect_near [lindex $powers 4] [expr {(0.8 * $count / 8) ** 2}] 1e-9 "bin below the tone"
+    expect_near [lindex $powers 6] [expr {(0.8 * $count / 8) ** 2}] 1e-9 "bin above the tone"
+    foreach bin {2 3 7 8 20 32} {
+        expect_near [lindex $powers $bin] 0 1e-9 "empty bin $bin"
     }
 }
 

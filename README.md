@@ -73,7 +73,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 | spice/ | hand-written levels above them: integrator1, integrator2, modulator and the MIM unit bank |
 | layout/ | the Magic script of the first integrator and the script of its picture |
 | benches/ | ngspice decks of the sign-off benches, with shared bench sources and DC paths in benches/include |
-| scripts/ | Tcl measurement procs, the post scripts of the decks, the command benches (offset, dc, sndr, the model's block runs, the trim search and its testbench, reset test and flow), the plot script and the generators of the two regular arrays (scripts/cells) |
+| scripts/ | Tcl measurement procs, the post scripts of the decks, the command benches (offset, dc, sndr, the model's block runs, the trim search and its testbench, reset test and flow), the script that takes the plotted columns out of bench data, the gnuplot scripts of the datasheet's plots (scripts/plots) and the generators of the two regular arrays (scripts/cells) |
 | model/ | the real-number SystemVerilog model of the modulator |
 | rtl/ | the successive-approximation trim search |
 | tests/ | tests of the scripts (tests/run.tcl), the trim search's testbench and reset test (tests/logic), their cases (tests/cases) and the planted faults (tests/faults) |

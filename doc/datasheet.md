@@ -155,7 +155,7 @@ signoff labels every row "met on the schematic", because the blocks other than t
 
 ## Plots
 
-The plots are made by `make plots`, which runs the two benches below once outside CI and draws them with scripts/plot.tcl. Those in this folder were made from the circuit of commit b4995a9.
+The plots are made by `make plots`, which runs the two benches below once outside CI. scripts/plot.tcl takes the plotted columns out of each bench's data, and gnuplot draws them with the scripts in scripts/plots. The two settling plots were drawn that way from a settle run at ss_hot on the circuit of commit b12790d. The two loop plots are from the circuit of commit b4995a9 and were drawn by the earlier Tcl plot script, as the loop bench has not been run again for them.
 
 The first integrator's settling at its slowest corner comes from `signoff sim signoff/dsm2.toml settle --corner ss_hot` on the extracted first integrator, the bench and corner of the worst settle_diff figure. The waveform shows the idle cycles and the two full steps of 0.6 V, and the second plot shows how far x1 is from its settled value during the last phase 2, against the 0.6 mV band (0.1% of a full step).
 

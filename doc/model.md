@@ -47,7 +47,7 @@ The dc bench runs the model for the transistor run's input (0.3 V), trim code an
 
 The trim search of the offset and dc benches (scripts/trim_search.tcl) runs the successive-approximation logic on the model with shorted inputs (model/dsm2_search.sv). Its parameters come from all four block runs at 27 C and 1.8 V for the point's process, the trim's own conditions, in a folder of the run named after the search, with the trim run's offset, step and, where it measured them, bit weights. The search's model therefore has the corner's gain, swing, settling, comparator offset and in-band noise, wherever the bench itself runs.
 
-The sndr bench runs the model with noise for 65536 cycles of a -6 dBFS sine (0.301 V) at bin 67, at code 0 with no offset, since a DC level lands in the bins that the SNDR leaves out. scripts/spectrum.tcl takes the Hann-windowed FFT of the bitstream. The tone completes 67 cycles in the record, so it fills its own bin and the two beside it and leaks nowhere else, and a tone off its bin fails. sndr_db is the power of those three bins over all other bins from 2 to 256 (fs/256), harmonics included.
+The sndr bench runs the model with noise for 65536 cycles of a -6 dBFS sine (0.301 V) at bin 67, at code 0 with no offset, since a DC level lands in the bins that the SNDR leaves out. scripts/spectrum.tcl takes the Hann-windowed FFT of the bitstream with tcllib's math::fourier. The tone completes 67 cycles in the record, so it fills its own bin and the two beside it and leaks nowhere else, and a tone off its bin fails. sndr_db is the power of those three bins over all other bins from 2 to 256 (fs/256), harmonics included.
 
 ## Results
 
