@@ -7,6 +7,7 @@ namespace eval dc_run {
     variable settle_cycles 8               ;# start states near the loop's, and the ladder taps settled
     variable average_cycles 256
     variable threshold 5e-3                ;# |x2| above which a decision must follow its sign
+    variable bench_reference 0.6           ;# vrs, ahead of the 100 Ohm and the route to vref_i
     # Under gear alone at the default reltol of 1e-3 the comparator decided once against x2 at
     # +295 mV in 286 cycles at tt. The header's trtol=1 cures that under gear and under
     # trapezoids (comparator bench), so the deck keeps the default reltol and the header's
@@ -30,6 +31,14 @@ proc dc_run::sample_lines {first count vdd} {
         lappend lines [format ".meas tran y_%d find v(xdut.y) at=%.6e" $k [expr {$k * $period + $::modulator_run::bit_time}]]
     }
     return $lines
+}
+
+# The error against the bench's reference source, and against vref_i inside the macro, which the
+# ladder's own current through the 100 Ohm and the route pulls below it
+proc dc_run::errors {mean reference input} {
+    variable bench_reference
+    return [dict create error_pct_fs [measure::error_pct_fs $mean $bench_reference $input] \
+                error_internal_pct_fs [measure::error_pct_fs $mean $reference $input]]
 }
 
 proc dc_run::main {} {
@@ -68,7 +77,9 @@ proc dc_run::main {} {
     set mean [measure::triangular_mean [lrange $bits $settle_cycles end]]
     set reference [dict get $values vref_dc]
 
-    modulator_run::figure error_pct_fs [measure::error_pct_fs $mean $reference $input]
+    set errors [errors $mean $reference $input]
+    modulator_run::figure error_pct_fs [dict get $errors error_pct_fs]
+    modulator_run::figure error_internal_pct_fs [dict get $errors error_internal_pct_fs]
     modulator_run::figure wrong_decisions [measure::wrong_decisions $states $bits $threshold] %d
     modulator_run::figure mean_y $mean
     modulator_run::figure vref_pin_v $reference

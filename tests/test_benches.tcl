@@ -284,6 +284,17 @@ test bench_dc_samples {
     expect_equal [lindex [dc_run::sample_lines 1 2 1.62] 1] ".meas tran x2p_0 find v(xdut.x2p) when v(xdut.p1)=0.81 rise=1 td=0.000000e+00" "edge at 1.62 V"
 }
 
+# 0.5 of the bench's 0.6 V is the 0.3 V input exactly, while vref_i at 0.598 V reads it
+# 1 mV (0.167% of full scale) low.
+test bench_dc_errors {
+    set errors [dc_run::errors 0.5 0.598 0.3]
+    expect_near [dict get $errors error_pct_fs] 0 1e-12 "error against the bench's reference"
+    expect_near [dict get $errors error_internal_pct_fs] [expr {100.0 * 0.001 / 0.6}] 1e-9 "error against vref_i"
+    set errors [dc_run::errors 0.51 0.598 0.3]
+    expect_near [dict get $errors error_pct_fs] 1.0 1e-9 "a mean 0.01 high"
+    expect_error {dc_run::errors 0.5 x 0.3} "*not a finite number*"
+}
+
 # COMMAND BENCHES AROUND A STAND-IN NGSPICE
 
 # The stand-in writes what its mode asks for, so that the benches can be
