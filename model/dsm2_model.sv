@@ -73,13 +73,30 @@ module dsm2_model #(
         return value;
     endfunction
 
-    // LOOP
+    // ONE CYCLE
 
     // The comparator decides on x2 as phase 1 begins, and both integrators take that
-    // decision in the same cycle, so y[n] = sign(x2[n]).
+    // decision in the same cycle, so y[n] = sign(x2[n]). The one-step check (dsm2_step) calls
+    // these functions with the transistor run's states.
+    function automatic logic decide(input real x2_now);
+        return (x2_now - COMPARATOR_OFFSET) > 0.0;
+    endfunction
+
+    function automatic real next_x1(input real x1_now, input real vin_now, input logic [5:0] code,
+                                    input real noise, input logic decision);
+        real input_sample;
+        input_sample = vin_now + OFFSET + trim_offset(code) + noise;
+        return clip(POLE1 * x1_now + SCALE1 * (input_sample - (decision ? VREF : -VREF)), X1_LIMIT);
+    endfunction
+
+    function automatic real next_x2(input real x2_now, input real x1_now, input logic decision);
+        return clip(POLE2 * x2_now + SCALE2 * (x1_now - (decision ? VREF : -VREF)), X2_LIMIT);
+    endfunction
+
+    // LOOP
+
     logic decision;
-    real feedback;
-    real input_sample;
+    real noise;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -88,11 +105,10 @@ module dsm2_model #(
             x2 = 0.0;
             y = 1'b0;
         end else begin
-            decision = (x2 - COMPARATOR_OFFSET) > 0.0;
-            feedback = decision ? VREF : -VREF;
-            input_sample = vin + OFFSET + trim_offset(trim) + NOISE * gaussian();
-            x2 = clip(POLE2 * x2 + SCALE2 * (x1 - feedback), X2_LIMIT);
-            x1 = clip(POLE1 * x1 + SCALE1 * (input_sample - feedback), X1_LIMIT);
+            decision = decide(x2);
+            noise = NOISE * gaussian();
+            x2 = next_x2(x2, x1, decision);
+            x1 = next_x1(x1, vin, trim, noise, decision);
             y = decision;
         end
     end
