@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] offset_bench.tcl]
 source [file join [file dirname [file normalize [info script]]] model_run.tcl]
+source [file join [file dirname [file normalize [info script]]] one_step.tcl]
 
 namespace eval dc_run {
     variable input 0.3
@@ -12,12 +13,12 @@ namespace eval dc_run {
     # +295 mV in 286 cycles at tt. The header's trtol=1 cures that under gear and under
     # trapezoids (comparator bench), so the deck keeps the default reltol and the header's
     # method; wrong_decisions watches it.
-    variable settings {circuit modulator max_step 10e-9 save {v(xdut.x2p) v(xdut.x2n) v(xdut.p1)}}
+    variable settings {circuit modulator max_step 10e-9 sample_x2 1 save {v(xdut.p1)}}
 }
 
-# The whole run is one unmeasured window at the trim code. These lines sample
-# y once a cycle in phase 2 and x2 at the comparator's clock edge (p1 rising)
-# in every cycle, and average the vref pin over the averaged cycles.
+# The averaged cycles are the deck's measured window, which samples x1, x2 and y. These
+# lines add x2 at the comparator's clock edge (p1 rising) in every cycle, y in the settle
+# cycles, and the vref pin's average over the averaged cycles.
 proc dc_run::sample_lines {first count vdd} {
     set period $::modulator_run::period
     set start [expr {$first * $period}]
@@ -25,12 +26,30 @@ proc dc_run::sample_lines {first count vdd} {
     for {set k 0} {$k < $first + $count} {incr k} {
         set edge [expr {max(0, $k * $period - 100e-9)}]
         foreach side {p n} {
-            lappend lines [format ".meas tran x2%s_%d find v(xdut.x2%s) when v(xdut.p1)=%.4g rise=1 td=%.6e" \
+            lappend lines [format ".meas tran x2%s_edge_%d find v(xdut.x2%s) when v(xdut.p1)=%.4g rise=1 td=%.6e" \
                                $side $k $side [expr {$vdd / 2.0}] $edge]
         }
-        lappend lines [format ".meas tran y_%d find v(xdut.y) at=%.6e" $k [expr {$k * $period + $::modulator_run::bit_time}]]
+        if {$k < $first} {
+            lappend lines [format ".meas tran y_%d find v(xdut.y) at=%.6e" $k [expr {$k * $period + $::modulator_run::bit_time}]]
+        }
     }
     return $lines
+}
+
+# The transistor run's steps over the averaged cycles, as one_step reads them
+proc dc_run::steps {values first count input code vdd} {
+    set steps {}
+    for {set k $first} {$k < $first + $count} {incr k} {
+        set next [expr {$k + 1}]
+        lappend steps [dict create cycle $k input $input code $code \
+                           x1 [expr {[dict get $values x1p_$k] - [dict get $values x1n_$k]}] \
+                           x2 [expr {[dict get $values x2p_$k] - [dict get $values x2n_$k]}] \
+                           y [measure::bits_from_levels [list [dict get $values y_$k]] $vdd] \
+                           x1_next [expr {[dict get $values x1p_$next] - [dict get $values x1n_$next]}] \
+                           x2_next [expr {[dict get $values x2p_$next] - [dict get $values x2n_$next]}] \
+                           x2_edge [expr {[dict get $values x2p_edge_$k] - [dict get $values x2n_edge_$k]}]]
+    }
+    return $steps
 }
 
 # The error against the bench's reference source, and against vref_i inside the macro, which the
@@ -57,22 +76,27 @@ proc dc_run::main {} {
     set temp [dict get $point temp]
     set vdd [dict get $point vdd]
     set total [expr {$settle_cycles + $average_cycles}]
-    set schedule [list [list settle $code $total]]
+    set schedule [list [list settle $code $settle_cycles] [list dc $code $average_cycles]]
     dict set settings extra [sample_lines $settle_cycles $average_cycles $vdd]
     set text [modulator_run::simulate $point dc_run2 "dc run 2: code $code at $temp C and $vdd V, $input V differential input" \
                   $temp $vdd $input $schedule $settings]
 
     set names [list vref_dc]
     for {set k 0} {$k < $total} {incr k} {
-        lappend names x2p_$k x2n_$k y_$k
+        lappend names x2p_edge_$k x2n_edge_$k y_$k
+    }
+    for {set k $settle_cycles} {$k <= $total} {incr k} {
+        lappend names x1p_$k x1n_$k x2p_$k x2n_$k
     }
     set values [measure::log_values $text $names]
     set levels {}
     set states {}
     for {set k 0} {$k < $total} {incr k} {
         lappend levels [dict get $values y_$k]
-        lappend states [expr {[dict get $values x2p_$k] - [dict get $values x2n_$k]}]
+        lappend states [expr {[dict get $values x2p_edge_$k] - [dict get $values x2n_edge_$k]}]
     }
+    set steps [steps $values $settle_cycles $average_cycles $input $code $vdd]
+    one_step::write_states [file join [dict get $point folder] dc_states.txt] $steps
     set bits [measure::bits_from_levels $levels $vdd]
     set mean [measure::triangular_mean [lrange $bits $settle_cycles end]]
     set reference [dict get $values vref_dc]
@@ -94,9 +118,18 @@ proc dc_run::main {} {
     }
 
     # MODEL AT THE SAME POINT, CODE AND INPUT
-    set model_mean [model_run::dc_mean $point $trim $code $input $settle_cycles $average_cycles]
+    set parameters [model_run::parameters [model_run::blocks $point 0] $trim]
+    set model_mean [model_run::dc_mean $point $parameters $code $input $settle_cycles $average_cycles]
     modulator_run::figure agree_pct_fs [measure::error_pct_fs $model_mean $reference [expr {$mean * $reference}]]
     modulator_run::remark [format "The model averages %.6g with parameters from block runs at this point, the trim run's offset and step, nominal bit weights and no input noise." $model_mean]
+
+    # ONE MODEL STEP FROM EACH TRANSISTOR STATE
+    set states [one_step::check [dict get $point folder] model_step $parameters $steps $threshold]
+    modulator_run::figure state_x1_pct [dict get $states state_x1_pct]
+    modulator_run::figure state_x2_pct [dict get $states state_x2_pct]
+    modulator_run::figure model_comparator_misses [dict get $states model_comparator_misses] %d
+    modulator_run::remark [format "The model stepped once from each of the %d transistor states of the averaged cycles, with the transistor's y, and its comparator (offset %.3g mV) decided on x2 at each of their edges." \
+                               [llength $steps] [expr {[dict get $parameters COMPARATOR_OFFSET] * 1e3}]]
     modulator_run::report
 }
 

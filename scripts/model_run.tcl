@@ -686,9 +686,8 @@ proc model_run::simulate {folder name parameters stimulus code cycles} {
 # DC AGREEMENT
 
 # The model at the dc bench's point, code and input, over its settle and averaged
-# cycles. The transistor transient is noiseless, so the model runs without noise.
-proc model_run::dc_mean {point trim code input settle_cycles average_cycles} {
-    set parameters [parameters [blocks $point 0] $trim]
+# cycles. The transistor transient is noiseless, so the parameters hold no noise.
+proc model_run::dc_mean {point parameters code input settle_cycles average_cycles} {
     set run [simulate [dict get $point folder] model_dc $parameters [list dc $input] $code \
                  [expr {$settle_cycles + $average_cycles}]]
     return [measure::triangular_mean [lrange [dict get $run bits] $settle_cycles end]]

@@ -154,6 +154,7 @@ proc modulator_run::extracted_integrator {files} {
 #   method    optional, gear or trap, the integration method for this deck in place of the
 #             header's
 #   save      optional, more vectors to keep
+#   sample_x2 optional, 1 to sample x2 beside x1 in the measured windows
 #   extra     optional, more lines before .end
 # With a start, a dict of the operating point's vbn, VCMO and VREFMID, the deck is the transient;
 # without one it is the operating-point deck that finds them.
@@ -266,6 +267,10 @@ proc modulator_run::deck {title point temp vdd vin schedule settings {start ""}}
     lappend lines ""
 
     set saves [list v(VDD) v(xdut.x1p) v(xdut.x1n) v(xdut.y) v(xdut.vref_i)]
+    set sample_x2 [expr {[dict exists $settings sample_x2] && [dict get $settings sample_x2]}]
+    if {$sample_x2} {
+        lappend saves v(xdut.x2p) v(xdut.x2n)
+    }
     if {[dict exists $settings save]} {
         lappend saves {*}[dict get $settings save]
     }
@@ -289,6 +294,10 @@ proc modulator_run::deck {title point temp vdd vin schedule settings {start ""}}
                 set time [expr {$k * $period + $x1_time}]
                 lappend lines [format ".meas tran x1p_%d find v(xdut.x1p) at=%.6e" $k $time]
                 lappend lines [format ".meas tran x1n_%d find v(xdut.x1n) at=%.6e" $k $time]
+                if {$sample_x2} {
+                    lappend lines [format ".meas tran x2p_%d find v(xdut.x2p) at=%.6e" $k $time]
+                    lappend lines [format ".meas tran x2n_%d find v(xdut.x2n) at=%.6e" $k $time]
+                }
             }
             for {set k $cycle} {$k < $cycle + $count} {incr k} {
                 lappend lines [format ".meas tran y_%d find v(xdut.y) at=%.6e" $k [expr {$k * $period + $bit_time}]]

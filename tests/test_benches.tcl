@@ -177,6 +177,18 @@ test bench_deck_overrides {
     }
     expect_equal [llength [regexp -all -inline -line {^\.meas tran x1p_\d+ } $deck]] $samples "x1 samples"
     expect_equal [llength [regexp -all -inline -line {^\.meas tran y_\d+ } $deck]] $measured "bits"
+    expect_equal [llength [regexp -all -inline -line {^\.meas tran x2p_\d+ } $deck]] 0 "x2 samples unasked"
+    set sampled [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 7e-9 sample_x2 1} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
+    foreach side {p n} {
+        expect_equal [llength [regexp -all -inline -line "^\\.meas tran x2${side}_\\d+ " $sampled]] $samples "x2$side samples"
+    }
+    if {![regexp -line {^\.meas tran x1p_(\d+) find v\(xdut\.x1p\) at=(\S+)$} $sampled -> cycle time]
+        || ![regexp -line "^\\.meas tran x2n_$cycle find v\\(xdut\\.x2n\\) at=$time\$" $sampled]} {
+        error "x2 is not sampled at x1's instant"
+    }
+    if {![regexp -line {^\.save .* v\(xdut\.x2p\) v\(xdut\.x2n\)} $sampled]} {
+        error "the deck samples x2 without saving it"
+    }
     if {![regexp -line {^\.tran 1n (\S+) } $deck -> stop] || $stop < $cycles * 500e-9 + 220e-9} {
         error "the transient stops before the last sample"
     }
@@ -273,15 +285,18 @@ test bench_offset_settings {
 }
 
 # x2 is found at each p1 rising edge from 100 ns before the cycle, and y in phase 2.
+# y comes from the deck's measured window after the settle cycles, so only the settle cycles
+# have y lines of their own.
 test bench_dc_samples {
     set lines [dc_run::sample_lines 3 4 1.8]
-    expect_equal [llength $lines] 22 "lines"
+    expect_equal [llength $lines] 18 "lines"
     expect_equal [lindex $lines 0] ".meas tran vref_dc avg v(xdut.vref_i) from=1.500000e-06 to=3.500000e-06" "reference"
-    expect_equal [lindex $lines 1] ".meas tran x2p_0 find v(xdut.x2p) when v(xdut.p1)=0.9 rise=1 td=0.000000e+00" "x2p in cycle 0"
-    expect_equal [lindex $lines 2] ".meas tran x2n_0 find v(xdut.x2n) when v(xdut.p1)=0.9 rise=1 td=0.000000e+00" "x2n in cycle 0"
-    expect_equal [lindex $lines 10] ".meas tran x2p_3 find v(xdut.x2p) when v(xdut.p1)=0.9 rise=1 td=1.400000e-06" "x2p in cycle 3"
-    expect_equal [lindex $lines 12] ".meas tran y_3 find v(xdut.y) at=1.900000e-06" "y in cycle 3"
-    expect_equal [lindex [dc_run::sample_lines 1 2 1.62] 1] ".meas tran x2p_0 find v(xdut.x2p) when v(xdut.p1)=0.81 rise=1 td=0.000000e+00" "edge at 1.62 V"
+    expect_equal [lindex $lines 1] ".meas tran x2p_edge_0 find v(xdut.x2p) when v(xdut.p1)=0.9 rise=1 td=0.000000e+00" "x2p in cycle 0"
+    expect_equal [lindex $lines 2] ".meas tran x2n_edge_0 find v(xdut.x2n) when v(xdut.p1)=0.9 rise=1 td=0.000000e+00" "x2n in cycle 0"
+    expect_equal [lindex $lines 9] ".meas tran y_2 find v(xdut.y) at=1.400000e-06" "y in cycle 2"
+    expect_equal [lindex $lines 10] ".meas tran x2p_edge_3 find v(xdut.x2p) when v(xdut.p1)=0.9 rise=1 td=1.400000e-06" "x2p in cycle 3"
+    expect_equal [lsearch -all -inline -glob $lines "*y_3 *"] {} "y in cycle 3"
+    expect_equal [lindex [dc_run::sample_lines 1 2 1.62] 1] ".meas tran x2p_edge_0 find v(xdut.x2p) when v(xdut.p1)=0.81 rise=1 td=0.000000e+00" "edge at 1.62 V"
 }
 
 # 0.5 of the bench's 0.6 V is the 0.3 V input exactly, while vref_i at 0.598 V reads it
@@ -293,6 +308,32 @@ test bench_dc_errors {
     set errors [dc_run::errors 0.51 0.598 0.3]
     expect_near [dict get $errors error_pct_fs] 1.0 1e-9 "a mean 0.01 high"
     expect_error {dc_run::errors 0.5 x 0.3} "*not a finite number*"
+}
+
+# Each step pairs a cycle's x1, x2 and y with the next cycle's x1 and x2, as differences.
+test bench_dc_steps {
+    set values {}
+    foreach cycle {3 4 5} x1p {1.0 1.1 0.95} x2p {0.9 0.7 1.2} {
+        dict set values x1p_$cycle $x1p
+        dict set values x1n_$cycle 0.9
+        dict set values x2p_$cycle $x2p
+        dict set values x2n_$cycle 0.8
+        dict set values x2p_edge_$cycle [expr {$x2p + 0.01}]
+        dict set values x2n_edge_$cycle 0.8
+        dict set values y_$cycle [expr {$x2p > 0.8 ? 1.8 : 0.0}]
+    }
+    set steps [dc_run::steps $values 3 2 0.3 -4 1.8]
+    expect_equal [llength $steps] 2 "steps"
+    set step [lindex $steps 1]
+    expect_equal [dict get $step cycle] 4 "cycle"
+    expect_equal [dict get $step code] -4 "code"
+    expect_equal [dict get $step y] -1 "decision"
+    expect_near [dict get $step x1] 0.2 1e-12 "x1"
+    expect_near [dict get $step x2] -0.1 1e-12 "x2"
+    expect_near [dict get $step x1_next] 0.05 1e-12 "next x1"
+    expect_near [dict get $step x2_next] 0.4 1e-12 "next x2"
+    expect_near [dict get $step x2_edge] -0.09 1e-12 "x2 at the edge"
+    expect_error {dc_run::steps $values 3 3 0.3 -4 1.8} "*x1p_6*"
 }
 
 # COMMAND BENCHES AROUND A STAND-IN NGSPICE

@@ -45,13 +45,23 @@ The four runs take 22 to 26 s of ngspice at tt, ss_hot and ss_cold and 36 s at f
 
 The dc bench runs the model for the transistor run's input (0.3 V), trim code and cycles (8 settling, 256 averaged), and prints agree_pct_fs, the difference of the two triangular averages times the reference at the pin, in percent of 0.6 V. The model runs without input noise there.
 
-The trim search of the offset and dc benches (scripts/trim_search.tcl) runs the successive-approximation logic on the model with shorted inputs (model/dsm2_search.sv). Its parameters come from all four block runs at 27 C and 1.8 V for the point's process, the trim's own conditions, in a folder of the run named after the search, with the trim run's offset, step and, where it measured them, bit weights. The search's model therefore has the corner's gain, swing, settling, comparator offset and in-band noise, wherever the bench itself runs.
+A DC input forces the loop's average to the input whatever a1, a2, the leak or the comparator offset are, so agree_pct_fs alone cannot see them. The dc bench therefore also steps the model once from each transistor state of its 256 averaged cycles. The deck samples x1 and x2 late in phase 1 (220 ns into the cycle) and y in phase 2, and x2 again at the comparator's edge. model/dsm2_step.sv calls the model's own update functions (next_x1, next_x2 and decide in model/dsm2_model.sv) with the transistor's x1[n], x2[n], y[n], input and code, and never runs the model open loop. The figures are these:
+
+| figure | definition | row |
+|---|---|---|
+| state_x1_pct | rms(predicted x1[n+1] - transistor x1[n+1]) / rms(x1[n+1] - x1[n]), in % | model_state_x1, at most 2 |
+| state_x2_pct | the same for x2 | model_state_x2, at most 2 |
+| model_comparator_misses | decisions of the model's comparator, with its offset, on the transistor's x2 at the edge, against the transistor's y where that x2 is more than 5 mV from the offset | model_comparator, 0 |
+
+On the dc run at tt, a 3% slip in a1 or a2, a leak 80 times the real one, 3% of a step left unsettled or a swing limit inside the run's peak moves its state figure past 2%, and a comparator offset of +-30 mV gives misses (tests/test_one_step.tcl on the run's states in tests/cases).
+
+The trim search of the offset and dc benches (scripts/trim_search.tcl) runs the successive-approximation logic on the model with shorted inputs (model/dsm2_search.sv). Its parameters come from all four block runs at 27 C and 1.8 V for the point's process, the trim's own conditions, in a folder of the run named after the search, with the trim run's offset, step and, where it measured them, bit weights. The search's model therefore has the process's gain, swing, settling, comparator offset and in-band noise at the conditions of the trim, wherever the bench itself runs.
 
 The sndr bench runs the model with noise for 65536 cycles of a -6 dBFS sine (0.301 V) at bin 67, at code 0 with no offset, since a DC level lands in the bins that the SNDR leaves out. scripts/spectrum.tcl takes the Hann-windowed FFT of the bitstream with tcllib's math::fourier. The tone completes 67 cycles in the record, so it fills its own bin and the two beside it and leaks nowhere else, and a tone off its bin fails. sndr_db is the power of those three bins over all other bins from 2 to 256 (fs/256), harmonics included.
 
 ## Results
 
-The dc bench at tt gives agree_pct_fs = 0.0121% of full scale, against 0.3%. The transistor run, on the extracted first integrator, averages 0.501696 and the model 0.501575 at code 0 (dc at tt). The other corners have not been run with the model yet.
+The dc bench at tt gives agree_pct_fs = 0.0121% of full scale, against 0.3%. The transistor run, on the extracted first integrator, averages 0.501696 and the model 0.501575 at code 0 (dc at tt). One step from each of its 256 states, the model misses x1 by 0.023% and x2 by 0.053% of their own steps, and its comparator takes no decision against the transistor's (state_x1_pct 0.0230, state_x2_pct 0.0526, model_comparator_misses 0, model against extracted, dc at tt). The other corners have not been run with the model yet.
 
 From the sndr bench at each corner, model with the parameters of that corner's block runs:
 
