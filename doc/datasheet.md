@@ -92,7 +92,7 @@ The code is found once at 27 C and 1.8 V with both inputs held at 0.3 V, and mus
 |---|---|---|
 | clk | input | modulator clock, one edge a cycle |
 | rst_n | input | asynchronous reset, active low |
-| start | input | starts a search while the block is idle |
+| start | input | starts a search on its rising edge while the block is idle |
 | dout | input | the modulator's bitstream |
 | trim[5:0] | output | to trim5..trim0, trim[5] high for a negative code |
 | busy | output | high during the search |

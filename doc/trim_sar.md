@@ -45,3 +45,5 @@ Figures from `signoff sim signoff/dsm2.toml logic_flow` (routed layout, parasiti
 | shortest clock period (report_clock_min_period) | 14.4 ns |
 | cells (no fill or taps) | 84 flip-flops, 629 logic cells, 74 repair buffers, 16 clock cells |
 | cell area | 7566 um2, 36% of a 148 x 148 um die |
+
+These figures are from the logic before a search began on a rising start only. With the start's edge register, `tclsh scripts/logic_flow.tcl` run by hand gave 0 router violations, 6.69 ns of setup slack and 0.09 ns of hold slack, and the cell counts and area were not read again.
