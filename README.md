@@ -37,7 +37,7 @@ The figures are from the sign-off in CI (.ci/run in a fresh clone of f05e756 bes
 | noise_inband (uVrms, stretch, estimate) | at most 25 | 30.3 | 32.8 | 26.9 | 28.0 | schematic pieces, lumped wiring |
 | sndr_model (dB, stretch, model) | at least 85 | 75.95 | 75.17 | 76.71 | 76.62 | model |
 
-The dc rows in that CI were scaled by vref_i, measured inside the macro after the 100 Ohm source and the route, which takes the ladder's own load on the reference (about 20 uA, 2 mV) out of the figure. error_pct_fs is now taken against the bench's 0.6 V source, with the earlier figure beside it as error_internal_pct_fs. The dc bench at tt, run by hand, gives error_pct_fs 0.1696 and error_internal_pct_fs 0.0113 (extracted first integrator), and the other corners have not been run again.
+The dc rows in that CI were scaled by vref_i, measured inside the macro after the 100 Ohm source and the route, which takes the ladder's own load on the reference (about 20 uA, 2 mV) out of the figure. error_pct_fs is now taken against the bench's 0.6 V source, with the earlier figure beside it as error_internal_pct_fs. The dc bench at tt, run by hand, gives error_pct_fs 0.1696 and error_internal_pct_fs 0.0113 (extracted first integrator), and the other corners have not been run again. The same run gives the model's one-step rows: model_state_x1 0.0274% and model_state_x2 0.0429% (at most 2%) and model_comparator 0 decisions (model against extracted).
 
 The trim search's rows are met at one corner each: logic_bench 0 failures over 23 cases, logic_reset 0 unknown outputs, and the routed logic has 0 violations, 5.56 ns of setup slack and 0.09 ns of hold slack at the slow and fast corners with a 5% derate. Since then the search starts on a rising start only. With that logic, logic_bench passed all 24 cases (the held-start case added) and logic_reset gave 0 unknown outputs in `signoff sim`, and `tclsh scripts/logic_flow.tcl` gave 0 violations, 6.69 ns of setup slack and 0.09 ns of hold slack, all run by hand.
 

@@ -151,7 +151,7 @@ The table gives each row of the sign-off configurations at each corner, with the
 
 Every figure comes from the sign-off in CI of commit f05e756 (.ci/run in a fresh clone), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason.
 
-In that CI the dc rows were scaled by vref_i inside the macro, which leaves out the ladder's own load on the reference. The dc bench now scales them by the bench's 0.6 V source and prints the earlier figure as error_internal_pct_fs. At tt it gives 0.1696% and 0.0113% of full scale on the same bitstream (dc at tt, extracted first integrator, run by hand), and the other corners have not been run again.
+In that CI the dc rows were scaled by vref_i inside the macro, which leaves out the ladder's own load on the reference. The dc bench now scales them by the bench's 0.6 V source and prints the earlier figure as error_internal_pct_fs. At tt it gives 0.1696% and 0.0113% of full scale on the same bitstream (dc at tt, extracted first integrator, run by hand), and the other corners have not been run again. The same run gives the model's one-step rows, which step the model once from each transistor state: model_state_x1 0.0274% and model_state_x2 0.0429% (at most 2%), and model_comparator 0 decisions (at most 0), model against extracted.
 
 signoff labels every row "met on the schematic", because the blocks other than the first integrator have no layout. "extracted" means that the first integrator is Magic's extraction (capacitance only, fingers merged) and every other block is its schematic with estimated wire loads. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis. offset_trimmed is not run at ss_cold, whose process is trimmed at ss_hot's 27 C point. The pending rows, with their reasons, are in signoff/pending.
 

@@ -61,7 +61,7 @@ The sndr bench runs the model with noise for 65536 cycles of a -6 dBFS sine (0.3
 
 ## Results
 
-The dc bench at tt gives agree_pct_fs = 0.0121% of full scale, against 0.3%. The transistor run, on the extracted first integrator, averages 0.501696 and the model 0.501575 at code 0 (dc at tt). One step from each of its 256 states, the model misses x1 by 0.023% and x2 by 0.053% of their own steps, and its comparator takes no decision against the transistor's (state_x1_pct 0.0230, state_x2_pct 0.0526, model_comparator_misses 0, model against extracted, dc at tt). The other corners have not been run with the model yet.
+The dc bench at tt gives agree_pct_fs = 0.0121% of full scale, against 0.3%. The transistor run, on the extracted first integrator, averages 0.501696 and the model 0.501575 at code 0 (dc at tt). One step from each of its 256 states, the model misses x1 by 0.027% and x2 by 0.043% of their own steps, and its comparator takes no decision against the transistor's (state_x1_pct 0.0274, state_x2_pct 0.0429, model_comparator_misses 0, model against extracted, `signoff sim signoff/dsm2.toml dc --corner tt` at commit 168f598). The other corners have not been run with the model yet.
 
 From the sndr bench at each corner, model with the parameters of that corner's block runs:
 
