@@ -88,7 +88,7 @@ doc/integrator1_layout.png: build/layout/integrator1.gds layout/plot_layout.py
 # exits non-zero when a row of the bench misses, and the job still passes once the bench has
 # printed its own error figure, as the sign-off judges the rows.
 run: deps netlists $(EXTRACTED)
-	@echo "dc bench at tt: a trim run of the first integrator, the trim search on the model, 264 cycles of the modulator with 0.3 V in and the model's own run (10 to 40 minutes on one core, by the machine)"
+	@echo "dc bench at tt: a trim run of the first integrator, the trim search on the model of block runs at 27 C and 1.8 V, 264 cycles of the modulator with 0.3 V in, the model's own run and one model step from each transistor state (10 to 40 minutes on one core, by the machine)"
 	@signoff sim signoff/dsm2.toml dc --corner tt --out build/run || \
 	  grep -Eq '^error_pct_fs = [0-9.eE+-]+$$' build/run/spec/dc/tt/command.log
 
