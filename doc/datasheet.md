@@ -92,7 +92,7 @@ The code is found once at 27 C and 1.8 V with both inputs held at 0.3 V, and mus
 |---|---|---|
 | clk | input | modulator clock, one edge a cycle |
 | rst_n | input | asynchronous reset, active low |
-| start | input | starts a search while the block is idle |
+| start | input | starts a search on its rising edge while the block is idle |
 | dout | input | the modulator's bitstream |
 | trim[5:0] | output | to trim5..trim0, trim[5] high for a negative code |
 | busy | output | high during the search |
@@ -151,11 +151,13 @@ The table gives each row of the sign-off configurations at each corner, with the
 
 Every figure comes from the sign-off in CI of commit f05e756 (.ci/run in a fresh clone), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason.
 
+In that CI the dc rows were scaled by vref_i inside the macro, which leaves out the ladder's own load on the reference. The dc bench now scales them by the bench's 0.6 V source and prints the earlier figure as error_internal_pct_fs. At tt it gives 0.1696% and 0.0113% of full scale on the same bitstream (dc at tt, extracted first integrator, run by hand), and the other corners have not been run again. The same run gives the model's one-step rows, which step the model once from each transistor state: model_state_x1 0.0274% and model_state_x2 0.0429% (at most 2%), and model_comparator 0 decisions (at most 0), model against extracted.
+
 signoff labels every row "met on the schematic", because the blocks other than the first integrator have no layout. "extracted" means that the first integrator is Magic's extraction (capacitance only, fingers merged) and every other block is its schematic with estimated wire loads. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis. offset_trimmed is not run at ss_cold, whose process is trimmed at ss_hot's 27 C point. The pending rows, with their reasons, are in signoff/pending.
 
 ## Plots
 
-The plots are made by `make plots`, which runs the two benches below once outside CI and draws them with scripts/plot.tcl. Those in this folder were made from the circuit of commit b4995a9.
+The plots are made by `make plots`, which runs the two benches below once outside CI. scripts/plot.tcl takes the plotted columns out of each bench's data, and gnuplot draws them with the scripts in scripts/plots. The two settling plots were drawn that way from a settle run at ss_hot on the circuit of commit b12790d. The two loop plots are from the circuit of commit b4995a9 and were drawn by the earlier Tcl plot script, as the loop bench has not been run again for them.
 
 The first integrator's settling at its slowest corner comes from `signoff sim signoff/dsm2.toml settle --corner ss_hot` on the extracted first integrator, the bench and corner of the worst settle_diff figure. The waveform shows the idle cycles and the two full steps of 0.6 V, and the second plot shows how far x1 is from its settled value during the last phase 2, against the 0.6 mV band (0.1% of a full step).
 

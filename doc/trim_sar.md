@@ -8,7 +8,7 @@ trim_sar (rtl/trim_sar.sv) chooses the first integrator's trim code from the mod
 |---|---|---|---|
 | clk | input | 1 | modulator clock, 2 MHz |
 | rst_n | input | 1 | asynchronous reset, active low |
-| start | input | 1 | starts a search when high at a rising edge of clk while busy is low |
+| start | input | 1 | starts a search when it rises, seen as low at one rising edge of clk and high at the next, while busy is low |
 | dout | input | 1 | modulator bitstream, 1 while the feedback is +VREF |
 | trim | output | 6 | trim code, trim[5] negative and trim[4:0] the magnitude (-31 to +31) |
 | busy | output | 1 | high from the edge that takes start to the edge that raises done |
@@ -25,7 +25,7 @@ Every output comes from a register, so trim changes only at rising edges of clk 
 | count per decision | 8192 cycles, triangular weights 1 to 4096 to 1 |
 | decision | 8258 cycles (wait, count, one cycle to resolve, one to decide) |
 | start to done | 57,806 cycles after the edge that takes start (28.9 ms at 2 MHz) |
-| a start held high | restarts the search at the edge after done rises |
+| a start held high | starts one search only, and done and the code stay until start falls and rises again |
 
 The trim code under test changes at the edge that ends each decision, and the code found is applied at the edge that raises done.
 
@@ -45,3 +45,5 @@ Figures from `signoff sim signoff/dsm2.toml logic_flow` (routed layout, parasiti
 | shortest clock period (report_clock_min_period) | 14.4 ns |
 | cells (no fill or taps) | 84 flip-flops, 629 logic cells, 74 repair buffers, 16 clock cells |
 | cell area | 7566 um2, 36% of a 148 x 148 um die |
+
+These figures are from the logic before a search began on a rising start only. With the start's edge register, `tclsh scripts/logic_flow.tcl` run by hand gave 0 router violations, 6.69 ns of setup slack and 0.09 ns of hold slack, and the cell counts and area were not read again.
