@@ -30,9 +30,11 @@ xsgp bsp VSS  dacn dacnb VDD VSS tgate_x4
 xsdn bsn vref dacn dacnb VDD VSS tgate_x4
 xsgn bsn VSS  dacp dacpb VDD VSS tgate_x4
 
-* top plates: VREFMID in phase 1, summing node in phase 2
-xstp tsp VREFMID p1 p1b VDD VSS tgate_x2
-xstn tsn VREFMID p1 p1b VDD VSS tgate_x2
+* top plates: joined to each other in phase 1, summing node in phase 2
+* Joined rather than reset to VREFMID, Cs1 takes no common-mode charge from the input, so the
+* summing nodes stay where the trim units' resets hold them at any input common mode.
+xstp tsp tsj p1 p1b VDD VSS tgate_x2
+xstn tsn tsj p1 p1b VDD VSS tgate_x2
 xsup tsp sp p2 p2b VDD VSS tgate_x2
 xsun tsn sn p2 p2b VDD VSS tgate_x2
 
