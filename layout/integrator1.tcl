@@ -6,7 +6,27 @@ proc snapped {value} {
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
+# Inside "mirrored", every shape and cell is reflected about the array's centre line, so that
+# the n side is drawn by the p side's code.
+set flip 0
+set axis 0.0
+proc mirror_x {x} {
+    global flip axis
+    if {$flip} {return [expr {2.0 * $axis - $x}]}
+    return $x
+}
+
+proc mirrored {script} {
+    global flip
+    set flip 1
+    catch {uplevel 1 $script} result options
+    set flip 0
+    return -options $options $result
+}
+
 proc rect {layer x1 y1 x2 y2} {
+    set x1 [mirror_x $x1]
+    set x2 [mirror_x $x2]
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
@@ -23,6 +43,7 @@ proc centred {layer x y width height} {
 proc via {kind x y} {
     set size [dict get {via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
     set half [expr {$size / 2.0}]
+    set x [mirror_x $x]
     box values [snapped [expr {$x - $half}]]um [snapped [expr {$y - $half}]]um \
         [snapped [expr {$x + $half}]]um [snapped [expr {$y + $half}]]um
     sky130::${kind}_draw
@@ -69,7 +90,9 @@ proc device {type args} {
 }
 
 proc place {cell name x y} {
-    getcell $cell child 0 0 parent [snapped $x]um [snapped $y]um
+    global flip
+    set orientation [expr {$flip ? "h" : ""}]
+    getcell $cell {*}$orientation child 0 0 parent [snapped [mirror_x $x]]um [snapped $y]um
     identify $name
 }
 
@@ -130,6 +153,24 @@ proc unit_nets {c r} {
     }
 }
 
+# the centre line, about which the n side is the mirror image of the p side
+set axis [expr {([column_x 0] + [column_x $last_column]) / 2.0}]
+
+# the column whose geometry a column's drawing mirrors, and whether it is mirrored
+proc geometry_column {c} {
+    global last_column
+    if {2 * $c > $last_column} {return [list [expr {$last_column - $c}] 1]}
+    return [list $c 0]
+}
+
+proc draw {flipped script} {
+    if {$flipped} {
+        uplevel 1 [list mirrored $script]
+    } else {
+        uplevel 1 $script
+    }
+}
+
 # CHANNELS
 
 # Buses above and below the array collect the half-columns in three bands: the bottom plates of
@@ -138,84 +179,143 @@ proc unit_nets {c r} {
 # and so never cross a trim bus: a crossing couples the bit's bottom plate to a net that joins
 # the summing node in phase 2, which adds to the bit's weight, most to bit 0's one unit
 # (doc/notes/layout-trim-bus-coupling.md). A VSS line on metal3 between the top-plate band and
-# the trim band screens the trim buses from the metal5 buses' fringe. Links at the left (p side)
-# and right (n side) join the two channels.
-set inner_buses {bsp x1p bsn x1n}
-set top_buses {tsp sp ttp tsn sn ttn}
-set trim_buses {tb0p tb1p tb2p tb3p tb4p tb0n tb1n tb2n tb3n tb4n}
-set bottom_buses [concat $inner_buses $trim_buses]
+# the trim band screens the trim buses from the metal5 buses' fringe.
+#
+# Every top-plate net must see the same capacitance as its mirror image, or the input common
+# mode reaches the summing nodes as an offset (doc/notes/layout-common-mode-balance.md). In the
+# top channel each side's buses hold only its own half-columns, so the two sides share their
+# tracks end to end. In the bottom channel the lower p units sit on the right and reach their
+# link on the left, so every bus has two tracks: the one next to the array collects the side's
+# half-columns, and the outer one passes under the other side's half to the link. The two sides
+# change tracks at the centre line, one on its own metal and the other over a metal4 bridge, and
+# that crossing is the only place where the channels are not mirror images.
+#
+# The summing nodes' metal5 buses lie next to the trim band, because a trim bus's coupling to
+# them adds nothing to its bit's weight.
+set roles {inner {bs x1} top {ts tt s} trim {tb0 tb1 tb2 tb3 tb4}}
 set channel_left [expr {[column_x 0] - 15.0}]
 set channel_right [expr {[column_x $last_column] + 15.0}]
 
+proc tracks {channel band} {
+    global roles
+    if {$channel eq "top"} {return [dict get $roles $band]}
+    set tracks {}
+    foreach role [dict get $roles $band] {lappend tracks $role:collect $role:pass}
+    return $tracks
+}
+
 # metal3 buses 0.6 um wide at a 1.2 um pitch, metal5 buses 1.8 um wide at 3.4 um, and 1.5 um
 # between the bands
-proc bus_offset {net} {
-    global inner_buses top_buses trim_buses
-    set top_first [expr {3.3 + 1.2 * ([llength $inner_buses] - 1) + 0.3 + 1.5 + 0.9}]
-    set trim_first [expr {$top_first + 3.4 * ([llength $top_buses] - 1) + 0.9 + 1.5 + 0.3}]
-    if {[set index [lsearch $inner_buses $net]] >= 0} {return [expr {3.3 + 1.2 * $index}]}
-    if {[set index [lsearch $top_buses $net]] >= 0} {return [expr {$top_first + 3.4 * $index}]}
-    if {$net eq "shield"} {return $trim_first}
-    if {[set index [lsearch $trim_buses $net]] >= 0} {return [expr {$trim_first + 1.2 * ($index + 1)}]}
-    error "no bus for $net"
+proc bus_offset {channel track} {
+    set inner [tracks $channel inner]
+    set top [tracks $channel top]
+    set top_first [expr {3.3 + 1.2 * ([llength $inner] - 1) + 0.3 + 1.5 + 0.9}]
+    set trim_first [expr {$top_first + 3.4 * ([llength $top] - 1) + 0.9 + 1.5 + 0.3}]
+    if {[set index [lsearch $inner $track]] >= 0} {return [expr {3.3 + 1.2 * $index}]}
+    if {[set index [lsearch $top $track]] >= 0} {return [expr {$top_first + 3.4 * $index}]}
+    if {$track eq "shield"} {return $trim_first}
+    if {[set index [lsearch [tracks $channel trim] $track]] >= 0} {return [expr {$trim_first + 1.2 * ($index + 1)}]}
+    error "no track $track in the $channel channel"
 }
 
-proc bus_y {channel net} {
+proc bus_y {channel track} {
     global last_row
     if {$channel eq "top"} {
-        return [expr {[row_y $last_row] + [bus_offset $net]}]
+        return [expr {[row_y $last_row] + [bus_offset $channel $track]}]
     }
-    return [expr {[row_y 0] - [bus_offset $net]}]
+    return [expr {[row_y 0] - [bus_offset $channel $track]}]
 }
 
-# the outermost bus of a channel
+# a net's role and the track that collects its half-columns
+proc role_of {net} {return [string range $net 0 end-1]}
+proc collecting_track {channel net} {
+    if {$channel eq "top"} {return [role_of $net]}
+    return [role_of $net]:collect
+}
+
 proc channel_edge {channel} {
-    global trim_buses
-    return [bus_y $channel [lindex $trim_buses end]]
+    return [bus_y $channel [lindex [tracks $channel trim] end]]
 }
 
 proc bus_layer {net} {
-    global bottom_buses
-    if {[lsearch $bottom_buses $net] >= 0} {return m3}
-    return m5
+    if {[role_of $net] in {ts s tt}} {return m5}
+    return m3
 }
 
-# Buses of the top channel reach only their own side's half-columns, to keep the summing and
-# output nets short; the bottom channel has each side's units across the array.
-proc bus_extent {channel net} {
-    global channel_left channel_right
-    if {$channel eq "bottom"} {return [list $channel_left $channel_right]}
-    if {[string index $net end] eq "p"} {return [list $channel_left [expr {[column_x 22] + 3.0}]]}
-    return [list [expr {[column_x 23] - 4.5}] $channel_right]
-}
-foreach channel {top bottom} {
-    foreach net $bottom_buses {
-        set y [bus_y $channel $net]
-        lassign [bus_extent $channel $net] left right
-        rect m3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+# top channel: the p side's half, mirrored for the n side
+proc top_buses {} {
+    global roles channel_left axis
+    dict for {band list} $roles {
+        foreach role $list {
+            set y [bus_y top $role]
+            if {$band eq "top"} {
+                rect m5 $channel_left [expr {$y - 0.9}] [expr {$axis - 0.9}] [expr {$y + 0.9}]
+            } else {
+                rect m3 $channel_left [expr {$y - 0.3}] [expr {$axis - 0.3}] [expr {$y + 0.3}]
+            }
+        }
     }
-    foreach net $top_buses {
-        set y [bus_y $channel $net]
-        lassign [bus_extent $channel $net] left right
-        rect m5 $left [expr {$y - 0.9}] $right [expr {$y + 0.9}]
+}
+top_buses
+mirrored top_buses
+
+# Bottom channel, with the crossing at the centre. The n side takes the bridge, except on the
+# summing nodes' pair, where that choice left the smaller difference between the sides in the
+# extraction.
+set p_bridged {s}
+dict for {band list} $roles {
+    foreach role $list {
+        set collect [bus_y bottom $role:collect]
+        set pass [bus_y bottom $role:pass]
+        if {$band eq "top"} {
+            lassign {m5 0.9 3.6 via4 1.2} layer half reach cut bridge
+        } else {
+            lassign {m3 0.3 1.2 via3 0.5} layer half reach cut bridge
+        }
+        # the side that stays on its metal runs from its left track to its right one
+        if {$role in $p_bridged} {
+            lassign [list $collect $pass] stay_left stay_right
+        } else {
+            lassign [list $pass $collect] stay_left stay_right
+        }
+        rect $layer $channel_left [expr {$stay_left - $half}] [expr {$axis + $half}] [expr {$stay_left + $half}]
+        rect $layer [expr {$axis - $half}] [expr {min($pass, $collect) - $half}] [expr {$axis + $half}] [expr {max($pass, $collect) + $half}]
+        rect $layer [expr {$axis - $half}] [expr {$stay_right - $half}] $channel_right [expr {$stay_right + $half}]
+        set left [expr {$axis - $reach}]
+        set right [expr {$axis + $reach}]
+        rect $layer $channel_left [expr {$stay_right - $half}] [expr {$left + $half}] [expr {$stay_right + $half}]
+        rect $layer [expr {$right - $half}] [expr {$stay_left - $half}] $channel_right [expr {$stay_left + $half}]
+        set width [expr {$bridge / 2.0}]
+        rect m4 [expr {$left - $width}] [expr {$stay_right - $width}] [expr {$right + $width}] [expr {$stay_right + $width}]
+        rect m4 [expr {$right - $width}] [expr {min($pass, $collect) - $width}] [expr {$right + $width}] [expr {max($pass, $collect) + $width}]
+        via $cut $left $stay_right
+        via $cut $right $stay_left
     }
 }
 
-# the screening line, joined by metal4 to the dummies' VSS ring left of column 0's plates and
-# between the outer two rows of units
+# the screening lines, joined by metal4 to the dummies' VSS ring beside the outer columns' plates
 foreach channel {top bottom} ring [list [expr {[row_y $last_row] - 2.5}] [expr {[row_y 0] + 2.5}]] {
     set y [bus_y $channel shield]
     rect m3 $channel_left [expr {$y - 0.3}] $channel_right [expr {$y + 0.3}]
-    rect m4 -2.3 [expr {min($y, $ring) - 0.3}] -1.7 [expr {max($y, $ring) + 0.3}]
-    via via3 -2.0 $y
-    via via3 -2.0 $ring
+    foreach flipped {0 1} {
+        draw $flipped {
+            rect m4 -2.3 [expr {min($y, $ring) - 0.3}] -1.7 [expr {max($y, $ring) + 0.3}]
+            via via3 -2.0 $y
+            via via3 -2.0 $ring
+        }
+    }
 }
 
 # UNITS AND DUMMIES
 
+# The right half's units are the left half's reflected, as the unit's plate contact and its
+# bottom-plate via are on opposite sides.
 for {set c 0} {$c <= $last_column} {incr c} {
-    for {set r 0} {$r <= $last_row} {incr r} {
-        place $unit cu_${c}_$r [column_x $c] [row_y $r]
+    lassign [geometry_column $c] geometry flipped
+    draw $flipped {
+        for {set r 0} {$r <= $last_row} {incr r} {
+            place $unit cu_${c}_$r [column_x $geometry] [row_y $r]
+        }
     }
 }
 
@@ -224,9 +324,12 @@ for {set c 0} {$c <= $last_column} {incr c} {
 set ring_left [expr {[column_x 0] - 2.48}]
 set ring_right [expr {[column_x $last_column] + 2.48}]
 proc tie_dummy {c r} {
-    set x [column_x $c]
-    set y [row_y $r]
-    rect m4 [expr {$x + 0.4}] [expr {$y - 0.5}] [expr {$x + 2.2}] [expr {$y + 0.5}]
+    lassign [geometry_column $c] geometry flipped
+    draw $flipped {
+        set x [column_x $geometry]
+        set y [row_y $r]
+        rect m4 [expr {$x + 0.4}] [expr {$y - 0.5}] [expr {$x + 2.2}] [expr {$y + 0.5}]
+    }
 }
 foreach r [list 0 $last_row] {
     set y [row_y $r]
@@ -245,11 +348,13 @@ foreach c [list 0 $last_column] {
 
 # HALF-COLUMN EXITS
 
-# The top plates of a half-column are strapped on metal4 and leave in the gap to the column on
-# their left, clear of the dummies' contacts, up to a via4 on their metal5 bus. Bottom plates
-# drop by via2 (clear of the MIM) onto up to three metal2 tracks that run to their metal3 buses.
+# The top plates of a half-column are strapped on metal4 and leave in the gap to the column
+# nearer the array's edge, clear of the dummies' contacts, up to a via4 on their metal5 bus.
+# Bottom plates drop by via2 (clear of the MIM) onto up to three metal2 tracks that run to
+# their metal3 buses.
 set track_offsets {1.1 1.55 2.0}
 for {set c 1} {$c < $last_column} {incr c} {
+    lassign [geometry_column $c] geometry flipped
     foreach {half channel first last step} {upper top 5 8 1 lower bottom 4 1 -1} {
         set top_net ""
         set bottom_nets {}
@@ -261,7 +366,9 @@ for {set c 1} {$c < $last_column} {incr c} {
             if {$nets eq "dummy"} {
                 # the lower mixed column's reflected LSB: plates to the VSS ring and band
                 tie_dummy $c $r
-                rect m3 [expr {[column_x $c] - 2.48}] [row_y 0] [expr {[column_x $c] + 2.48}] [row_y $r]
+                draw $flipped {
+                    rect m3 [expr {[column_x $geometry] - 2.48}] [row_y 0] [expr {[column_x $geometry] + 2.48}] [row_y $r]
+                }
                 continue
             }
             lassign $nets top_net bottom_net
@@ -269,36 +376,39 @@ for {set c 1} {$c < $last_column} {incr c} {
             if {[lsearch $bottom_nets $bottom_net] < 0} {lappend bottom_nets $bottom_net}
             dict lappend rows_of $bottom_net $r
         }
-        set x [column_x $c]
-        set bus [bus_y $channel $top_net]
-        if {$step > 0} {
-            rect m4 [expr {$x - 3.3}] [expr {$inner - 1.555}] [expr {$x - 0.5}] [expr {$outer + 1.555}]
-            rect m4 [expr {$x - 3.3}] $outer [expr {$x - 2.6}] [expr {$bus + 0.6}]
-        } else {
-            rect m4 [expr {$x - 3.3}] [expr {$outer - 1.555}] [expr {$x - 0.5}] [expr {$inner + 1.555}]
-            rect m4 [expr {$x - 3.3}] [expr {$bus - 0.6}] [expr {$x - 2.6}] $outer
-        }
-        via via4 [expr {$x - 2.95}] $bus
-        foreach bottom_net $bottom_nets offset $track_offsets {
-            if {$bottom_net eq ""} break
-            set track [expr {$x + $offset}]
-            set bus [bus_y $channel $bottom_net]
-            set start [row_y [lindex [dict get $rows_of $bottom_net] 0]]
-            rect m2 [expr {$track - 0.15}] [expr {min($start, $bus) - 0.2}] [expr {$track + 0.15}] [expr {max($start, $bus) + 0.2}]
-            foreach r [dict get $rows_of $bottom_net] {
-                via via2 $track [row_y $r]
+        draw $flipped {
+            set x [column_x $geometry]
+            set bus [bus_y $channel [collecting_track $channel $top_net]]
+            if {$step > 0} {
+                rect m4 [expr {$x - 3.3}] [expr {$inner - 1.555}] [expr {$x - 0.5}] [expr {$outer + 1.555}]
+                rect m4 [expr {$x - 3.3}] $outer [expr {$x - 2.6}] [expr {$bus + 0.6}]
+            } else {
+                rect m4 [expr {$x - 3.3}] [expr {$outer - 1.555}] [expr {$x - 0.5}] [expr {$inner + 1.555}]
+                rect m4 [expr {$x - 3.3}] [expr {$bus - 0.6}] [expr {$x - 2.6}] $outer
             }
-            via via2 $track $bus
+            via via4 [expr {$x - 2.95}] $bus
+            foreach bottom_net $bottom_nets offset $track_offsets {
+                if {$bottom_net eq ""} break
+                set track [expr {$x + $offset}]
+                set bus [bus_y $channel [collecting_track $channel $bottom_net]]
+                set start [row_y [lindex [dict get $rows_of $bottom_net] 0]]
+                rect m2 [expr {$track - 0.15}] [expr {min($start, $bus) - 0.2}] [expr {$track + 0.15}] [expr {max($start, $bus) + 0.2}]
+                foreach r [dict get $rows_of $bottom_net] {
+                    via via2 $track [row_y $r]
+                }
+                via via2 $track $bus
+            }
         }
     }
 }
 
 # LINKS BETWEEN THE CHANNELS
 
-proc link {net x} {
-    set low [bus_y bottom $net]
-    set high [bus_y top $net]
-    if {[bus_layer $net] eq "m3"} {
+# the p side's links on the left, mirrored on the right for the n side
+proc link {role x} {
+    set low [bus_y bottom $role:pass]
+    set high [bus_y top $role]
+    if {[bus_layer ${role}p] eq "m3"} {
         rect m2 [expr {$x - 0.15}] [expr {$low - 0.2}] [expr {$x + 0.15}] [expr {$high + 0.2}]
         via via2 $x $low
         via via2 $x $high
@@ -308,12 +418,14 @@ proc link {net x} {
         via via4 $x $high
     }
 }
-foreach side {p n} sign {-1 1} edge [list [column_x 0] [column_x $last_column]] {
-    foreach net [list ts$side s$side tt$side] k {0 1 2} {
-        link $net [expr {$edge + $sign * (4.0 + 1.8 * $k)}]
-    }
-    foreach net [list bs$side x1$side tb0$side tb1$side tb2$side tb3$side tb4$side] k {0 1 2 3 4 5 6} {
-        link $net [expr {$edge + $sign * (9.0 + 0.8 * $k)}]
+foreach flipped {0 1} {
+    draw $flipped {
+        foreach role {ts s tt} k {0 1 2} {
+            link $role [expr {[column_x 0] - 4.0 - 1.8 * $k}]
+        }
+        foreach role {bs x1 tb0 tb1 tb2 tb3 tb4} k {0 1 2 3 4 5 6} {
+            link $role [expr {[column_x 0] - 9.0 - 0.8 * $k}]
+        }
     }
 }
 
@@ -335,7 +447,9 @@ set controls {p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb
     p2d p2db VREFMID TRIMP TRIMN vinp vinn vref}
 set control_base [expr {$vdd_rail + 1.5}]
 proc control_y {net} {
-    global controls control_base
+    global controls control_base vdd_rail
+    # the joined top plates of Cs1 have a short line of their own, under the control buses
+    if {$net eq "tsj"} {return [expr {$vdd_rail + 0.8}]}
     set index [lsearch $controls $net]
     if {$index < 0} {error "no control bus for $net"}
     return [expr {$control_base + 0.7 * $index}]
@@ -356,7 +470,7 @@ proc route_down {x from net} {
         stack $x $vss_rail 1 4
         return
     }
-    set target [bus_y top $net]
+    set target [bus_y top [role_of $net]]
     if {[bus_layer $net] eq "m3"} {
         rect m4 [expr {$x - 0.2}] [expr {$target - 0.2}] [expr {$x + 0.2}] $from
         via via3 $x $target
@@ -453,7 +567,6 @@ proc side_switches {s} {
         [list si$s 4 bs$s vin$s 0 p1d p1db] \
         [list sd$s 4 bs$s vref 0 $refsel $refselb] \
         [list sg$s 4 bs$s VSS 1 $gndsel $gndselb] \
-        [list st$s 2 ts$s VREFMID 0 p1 p1b] \
         [list su$s 2 ts$s s$s 1 p2 p2b] \
         [list tt$s 1 tt$s VREFMID 0 p1 p1b] \
         [list tu$s 1 tt$s s$s 1 p2 p2b]]
@@ -462,17 +575,23 @@ proc side_switches {s} {
         lappend list [list tp$bit$s $nf tb$bit$s $posref 0 tpos$bit tposb$bit]
         lappend list [list tn$bit$s $nf tb$bit$s $negref 0 tneg$bit tnegb$bit]
     }
+    # next to the centre line, where the two sides' switches meet on tsj
+    lappend list [list st$s 2 ts$s tsj 0 p1 p1b]
     return $list
 }
 
-foreach s {p n} {
+# the n side's row is the p side's mirrored
+foreach s {p n} flipped {0 1} {
     set index 0
     foreach switch [side_switches $s] {
         incr index
-        set c [expr {$s eq "p" ? $index : $last_column - $index}]
-        tgate {*}[lrange $switch 0 1] [column_x $c] {*}[lrange $switch 2 end]
+        draw $flipped {
+            tgate {*}[lrange $switch 0 1] [column_x $index] {*}[lrange $switch 2 end]
+        }
     }
 }
+set tsj_y [control_y tsj]
+rect m1 [expr {[column_x 22] + 0.7}] [expr {$tsj_y - 0.175}] [expr {[column_x 23] - 0.7}] [expr {$tsj_y + 0.175}]
 
 # wells, taps and control buses across the row
 set row_left [expr {[column_x 0] - 1.0}]
@@ -587,7 +706,7 @@ proc pattern {group repeats} {
 # Rows are stacked downwards from the bottom channel and aligned on their right ends, next to
 # the spines; each call returns the device centre line.
 set rows_right 213.0
-set cursor [expr {[channel_edge bottom] - 4.0}]
+set cursor [expr {[channel_edge bottom] - 7.0}]
 proc next_row {w strip_tracks gate_tracks} {
     global cursor
     set y [expr {$cursor - $w / 2.0 - 1.2 - 0.9 * $strip_tracks}]
@@ -737,8 +856,22 @@ lappend spine_points(VDD) [list rail $vdd_rail $row_left $row_right]
 foreach net {p1 p1b p2 p2b} {
     lappend spine_points($net) [list rail [control_y $net] $channel_left $channel_right]
 }
-foreach net {sn sp x1p x1n} {
-    lappend spine_points($net) [list bus [bus_y bottom $net] 0 0]
+# The summing nodes and outputs rise into the bottom channel at mirrored points near the centre
+# and reach their spines along metal3 below the channel.
+set jog_y [expr {[channel_edge bottom] - 2.0}]
+foreach net {sp x1p sn x1n} entry {147.4 150.0 131.6 129.0} k {0 1 2 3} {
+    set y [expr {$jog_y - 0.9 * $k}]
+    set x [dict get $spine_x $net]
+    lappend spine_points($net) [list track $y [expr {min($x, $entry)}] [expr {max($x, $entry)}]]
+    set bus [bus_y bottom [collecting_track bottom $net]]
+    if {[bus_layer $net] eq "m3"} {
+        rect m4 [expr {$entry - 0.3}] [expr {$y - 0.3}] [expr {$entry + 0.3}] [expr {$bus + 0.3}]
+        via via3 $entry $bus
+    } else {
+        rect m4 [expr {$entry - 0.3}] [expr {$y - 0.3}] [expr {$entry + 0.3}] [expr {$bus + 0.6}]
+        via via4 $entry $bus
+    }
+    via via3 $entry $y
 }
 
 foreach net [array names spine_points] {
