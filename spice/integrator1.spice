@@ -56,7 +56,7 @@ xcin6 sn x1n mim_unit12
 xcin7 sn x1n mim_unit12
 xcin8 sn x1n mim_unit12
 
-* trim: 31 units a side, top plates switched like Cs1 at every code
+* trim: 31 units a side, top plates to VREFMID in phase 1 and the summing nodes in phase 2 at every code
 xtrim sp sn TRIMP TRIMN VREFMID p1 p1b p2 p2b
 + tpos4 tpos3 tpos2 tpos1 tpos0 tposb4 tposb3 tposb2 tposb1 tposb0
 + tneg4 tneg3 tneg2 tneg1 tneg0 tnegb4 tnegb3 tnegb2 tnegb1 tnegb0

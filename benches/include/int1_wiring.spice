@@ -4,10 +4,10 @@
 * schematic: the MIM fringe of Ci1 between summing node and output, and the rest of each net to ground.
 * The plates inside the network keep only their schematic capacitance.
 .subckt int1_wiring sp sn x1p x1n
-cfp sp x1p 150f
-cfn sn x1n 149f
-cwsp sp 0 268f
-cwsn sn 0 293f
-cwop x1p 0 601f
-cwon x1n 0 598f
+cfp sp x1p 156f
+cfn sn x1n 157f
+cwsp sp 0 278f
+cwsn sn 0 282f
+cwop x1p 0 605f
+cwon x1n 0 602f
 .ends int1_wiring

@@ -74,14 +74,14 @@ Every switched capacitor is switched at its bottom plate. The phase generator ma
 
 | phase | first integrator | second integrator | comparator and output |
 |---|---|---|---|
-| phi1 | Cs1 samples vinp and vinn against VREFMID, the trim units' top plates go to VREFMID, Ci1 holds x1 | Cs2 samples x1, both plates of Cr2 go to VREFMID, Ci2 holds x2 | the StrongARM decides the sign of x2 on the rising edge, and its SR latch holds y |
+| phi1 | Cs1 samples vinp and vinn with its two top plates joined to each other, the trim units' top plates go to VREFMID, Ci1 holds x1 | Cs2 samples x1, both plates of Cr2 go to VREFMID, Ci2 holds x2 | the StrongARM decides the sign of x2 on the rising edge, and its SR latch holds y |
 | phi2 | the bottom plates of Cs1 move to vref or VSS as y selects, and its top plates join the summing nodes, so x1 integrates a1 (u - y VREF) plus the trim charge | Cs2's bottom plates are shorted across the pair and Cr2 takes the DAC level, so x2 integrates a2 (x1 - y VREF) | the dout latch is open and takes y |
 
 Both OTAs hold their outputs at VCMO = VDD/2 through their CMFB, and both take VREFMID (0.3 V) as input common mode. The DAC levels (vref and VSS) have the input's mid-point, so the shared input and DAC capacitor carries no common-mode charge.
 
 ## Trim
 
-The trim array injects charge at the first integrator's summing nodes in phase 2. All 31 units a side switch their top plates like Cs1 at every code, and a selected unit moves its bottom plate from VREFMID to TRIMP on one side and TRIMN on the other, with the sign choosing which. TRIMP and TRIMN are VREF/32 apart, so one step is Cu VREF/32 over Cs1, about 0.39 mV at the input at every corner, and the range is about +-12.2 mV. The offset of a die at code c is its code-0 offset plus c steps, and the code is sign and magnitude from -31 to +31.
+The trim array injects charge at the first integrator's summing nodes in phase 2. All 31 units a side switch their top plates at every code, to VREFMID in phase 1 and to the summing nodes in phase 2, and a selected unit moves its bottom plate from VREFMID to TRIMP on one side and TRIMN on the other, with the sign choosing which. TRIMP and TRIMN are VREF/32 apart, so one step is Cu VREF/32 over Cs1, about 0.39 mV at the input at every corner, and the range is about +-12.2 mV. The offset of a die at code c is its code-0 offset plus c steps, and the code is sign and magnitude from -31 to +31.
 
 The code is found once at 27 C and 1.8 V with both inputs held at 0.3 V, and must be stored by the chip. We find it in two stages:
 
