@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/coupling.tcl [EXTRACTED.spice]  (default: $SIGNOFF_NETLIST)
-
 source [file join [file dirname [file normalize [info script]]] merge_extracted.tcl]
 
 namespace eval coupling {
