@@ -261,14 +261,15 @@ mirrored top_buses
 
 # Bottom channel, with the crossing at the centre. The n side takes the bridge, except on the
 # summing nodes' pair, where that choice left the smaller difference between the sides in the
-# extraction.
+# extraction. The metal5 pairs' bridges are 0.5 um wide: the bridge's metal4 is what one side has
+# and the other has not, and at 1.2 um it left 0.22 fF between Cs1's top plates, at 0.5 um 0.06 fF.
 set p_bridged {s}
 dict for {band list} $roles {
     foreach role $list {
         set collect [bus_y bottom $role:collect]
         set pass [bus_y bottom $role:pass]
         if {$band eq "top"} {
-            lassign {m5 0.9 3.6 via4 1.2} layer half reach cut bridge
+            lassign {m5 0.9 3.6 via4 0.5} layer half reach cut bridge
         } else {
             lassign {m3 0.3 1.2 via3 0.5} layer half reach cut bridge
         }

@@ -37,27 +37,27 @@ All figures are from Magic's extraction (capacitance only), read by `tclsh scrip
 
 | figure (fF) | earlier layout | mirrored layout |
 |---|---|---|
-| Cpar of tsp | 158.7 | 137.1 |
-| Cpar of tsn | 177.1 | 137.3 |
+| Cpar of tsp | 158.7 | 137.2 |
+| Cpar of tsn | 177.1 | 137.2 |
 | sp to the switched top plates | 112.8 | 74.6 |
 | sn to the switched top plates | 124.9 | 74.6 |
-| top_plate_imbalance_ff | 18.4 | 0.22 |
-| summing_imbalance_ff | 12.0 | 0.05 |
+| top_plate_imbalance_ff | 18.4 | 0.06 |
+| summing_imbalance_ff | 12.0 | 0.01 |
 | trim_bus_imbalance_ff | 1.07 | 0.001 |
 
 The top plates' fringe to their own bottom plates differs by 0.004 fF between the sides, and their couplings to the other side's bottom plates by 0.002 fF.
 
-The 0.22 fF left comes from the bottom channel's crossing. With the p side on the bridge for the top plates, the difference was 0.52 fF the other way.
+What is left comes mostly from the bottom channel's crossing, where the bridge's metal4 belongs to one side only. With the metal5 pairs' bridges 1.2 um wide, Cs1's top plates differed by 0.22 fF, and by 0.52 fF the other way with the p side on their bridge. At 0.5 um the difference is 0.06 fF. Spacing each metal5 pair's tracks 5.4 um apart instead of 3.4 um cut the couplings between the sides by a third or more, but lengthened the crossing and raised the summing nodes' difference to 0.14 fF, so we kept 3.4 um.
 
 The two sides now couple equally to the top plates, but that does not by itself fix bit 0's weight. The weight rises with the sum over both sides of each bottom-plate bus's coupling to its own side's top plates, less its coupling to the far side's. For bit 0 that sum is 4.28 fF, against 4.14 fF in the earlier layout, or 0.3% of the bit. The bench's reading of bit 0 (1.003 to 1.024 steps before) is expected to stay within its 3%, but the offset bench was not run on this layout.
 
-Mirroring put each pair's buses side by side in the bottom channel. The coupling between tsp and tsn rose from 4.1 to 26.4 fF, between the trim top-plate nets from 2.8 to 25.4 fF, and between sp and sn from 16.8 to 35.8 fF. In phase 2 all three load the summing nodes differentially. benches/include/int1_wiring.spice was lumped again from the new extraction in the same way as before: the coupling from each summing node to its output, and the rest of each net to ground.
+Mirroring put each pair's buses side by side in the bottom channel. The coupling between tsp and tsn rose from 4.1 to 26.2 fF, between the trim top-plate nets from 2.8 to 25.2 fF, and between sp and sn from 16.8 to 35.6 fF. In phase 2 all three load the summing nodes differentially. benches/include/int1_wiring.spice was lumped again from the new extraction in the same way as before: the coupling from each summing node to its output, and the rest of each net to ground.
 
 ## What was run
 
 - `make layout` and `make build/extracted/integrator1_merged.spice`, then `signoff run signoff/integrator1.toml --only drc,lvs,pex`. DRC is clean in KLayout and Magic, and netgen matches the layout to the schematic with tsj.
 - `signoff run signoff/integrator1.toml --only faults`, in which lvs catches the planted output-via fault.
 - `signoff sim signoff/dsm2.toml coupling --corner tt`, for the figures above, and `tclsh tests/run.tcl`.
-- `signoff sim signoff/dsm2.toml settle --corner tt --out build/sim_settle`, on the extracted first integrator. It gave settle_diff 145.5 ns and settle_cm 91.8 ns, against 140.3 and 91.3 ns in the CI of f05e756. The differential settling is about 5 ns slower, most likely from the larger coupling between the sides. The same bench at ss_hot (`--corner ss_hot --out build/sim_settle_ss_hot`) gave settle_diff 188.8 ns and settle_cm 147.6 ns, against 184.7 and 146.8 ns in that CI.
+- `signoff sim signoff/dsm2.toml settle --corner tt --out build/sim_settle`, on the extracted first integrator. It gave settle_diff 145.4 ns and settle_cm 91.8 ns, against 140.3 and 91.3 ns in the CI of f05e756. The differential settling is about 5 ns slower, most likely from the larger coupling between the sides. The same bench at ss_hot (`--corner ss_hot --out build/sim_settle_ss_hot`) gave settle_diff 188.7 ns and settle_cm 147.6 ns, against 184.7 and 146.8 ns in that CI.
 
 The offset's shift with input common mode and the summing nodes' common mode were not simulated here.
