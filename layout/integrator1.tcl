@@ -833,7 +833,7 @@ set spine_x [dict create]
 foreach net $left_spines k {0 1 2 3 4 5} {
     dict set spine_x $net [expr {$channel_left - 2.0 - 2.0 * $k}]
 }
-# the four that rise into the bottom channel sit between the exits of columns 34 to 36
+# the summing nodes' and outputs' spines, beside the rows' right ends
 set external [dict create sn [expr {[column_x 35] - 0.8}] sp [expr {[column_x 35] + 1.0}] \
     x1p [expr {[column_x 36] - 0.8}] x1n [expr {[column_x 36] + 0.8}]]
 dict for {net x} $external {dict set spine_x $net $x}
@@ -860,7 +860,8 @@ foreach net {p1 p1b p2 p2b} {
 # The summing nodes and outputs rise into the bottom channel at mirrored points near the centre
 # and reach their spines along metal3 below the channel.
 set jog_y [expr {[channel_edge bottom] - 2.0}]
-foreach net {sp x1p sn x1n} entry {147.4 150.0 131.6 129.0} k {0 1 2 3} {
+foreach net {sp x1p sn x1n} offset {7.9 10.5 -7.9 -10.5} k {0 1 2 3} {
+    set entry [expr {$axis + $offset}]
     set y [expr {$jog_y - 0.9 * $k}]
     set x [dict get $spine_x $net]
     lappend spine_points($net) [list track $y [expr {min($x, $entry)}] [expr {max($x, $entry)}]]
