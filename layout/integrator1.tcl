@@ -242,10 +242,12 @@ proc bus_layer {net} {
     return m3
 }
 
-# top channel: the p side's half, mirrored for the n side
+# Top channel: the p side's half, mirrored for the n side. The trim buses are drawn with the
+# switch row, as far as their last unit or switch.
 proc top_buses {} {
     global roles channel_left axis
     dict for {band list} $roles {
+        if {$band eq "trim"} continue
         foreach role $list {
             set y [bus_y top $role]
             if {$band eq "top"} {
@@ -567,17 +569,18 @@ proc side_switches {s} {
     set list [list \
         [list si$s 4 bs$s vin$s 0 p1d p1db] \
         [list sd$s 4 bs$s vref 0 $refsel $refselb] \
-        [list sg$s 4 bs$s VSS 1 $gndsel $gndselb] \
-        [list su$s 2 ts$s s$s 1 p2 p2b] \
-        [list tt$s 1 tt$s VREFMID 0 p1 p1b] \
-        [list tu$s 1 tt$s s$s 1 p2 p2b]]
+        [list sg$s 4 bs$s VSS 1 $gndsel $gndselb]]
     foreach bit {0 1 2 3 4} nf {1 1 2 4 8} {
         lappend list [list tm$bit$s $nf tb$bit$s VREFMID 0 tmid$bit tmidb$bit]
         lappend list [list tp$bit$s $nf tb$bit$s $posref 0 tpos$bit tposb$bit]
         lappend list [list tn$bit$s $nf tb$bit$s $negref 0 tneg$bit tnegb$bit]
     }
-    # next to the centre line, where the two sides' switches meet on tsj
-    lappend list [list st$s 2 ts$s tsj 0 p1 p1b]
+    # The top-plate switches sit beyond the trim buses' ends, and the phase-1 switch of Cs1 next
+    # to the centre line, where the two sides' switches meet on tsj.
+    lappend list [list tt$s 1 tt$s VREFMID 0 p1 p1b] \
+        [list tu$s 1 tt$s s$s 1 p2 p2b] \
+        [list su$s 2 ts$s s$s 1 p2 p2b] \
+        [list st$s 2 ts$s tsj 0 p1 p1b]
     return $list
 }
 
@@ -591,6 +594,33 @@ foreach s {p n} flipped {0 1} {
         }
     }
 }
+# A trim bus that ran on under the top-plate switches' metal4 would couple to the top plates and
+# add to its bit's weight, most to bit 0's.
+proc top_trim_buses {} {
+    global roles channel_left
+    foreach role [dict get $roles trim] {
+        set end $channel_left
+        for {set c 1} {$c <= 22} {incr c} {
+            for {set r 5} {$r <= 8} {incr r} {
+                if {[role_of [lindex [unit_nets $c $r] 1]] eq $role} {
+                    set end [expr {max($end, [column_x $c] + 2.3)}]
+                }
+            }
+        }
+        set index 0
+        foreach switch [side_switches p] {
+            incr index
+            if {[role_of [lindex $switch 2]] eq $role} {
+                set end [expr {max($end, [column_x $index] - 0.5)}]
+            }
+        }
+        set y [bus_y top $role]
+        rect m3 $channel_left [expr {$y - 0.3}] $end [expr {$y + 0.3}]
+    }
+}
+top_trim_buses
+mirrored top_trim_buses
+
 set tsj_y [control_y tsj]
 rect m1 [expr {[column_x 22] + 0.7}] [expr {$tsj_y - 0.175}] [expr {[column_x 23] - 0.7}] [expr {$tsj_y + 0.175}]
 

@@ -6,8 +6,8 @@
 .subckt int1_wiring sp sn x1p x1n
 cfp sp x1p 156f
 cfn sn x1n 157f
-cwsp sp 0 277f
-cwsn sn 0 282f
+cwsp sp 0 276f
+cwsn sn 0 281f
 cwop x1p 0 605f
 cwon x1n 0 602f
 .ends int1_wiring
