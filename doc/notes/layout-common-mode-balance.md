@@ -16,7 +16,7 @@ We checked this derivation and agree with it. With Cs = 1 pF and Cpar near 136 f
 
 ## Cause
 
-The earlier layout was drawn with the p side on the left and the n side on the right of the array, but its wiring was not mirrored. Every half-column left the array on its left whatever its side, the units were all placed in one orientation, the top channel held six metal5 buses on separate tracks, and the bottom channel's buses ran in a fixed order. The top-plate nets therefore saw different neighbours. The largest single difference was tsn's 25.2 fF to the trim's p top-plate net against tsp's 1.7 fF to the n one. At the tt corner on the nominal die, the offset bench on that extraction read -887 uV, -41 uV and +802 uV at input common modes of 0.2, 0.3 and 0.4 V. The schematic stayed under 4 uV.
+The earlier layout was drawn with the p side on the left and the n side on the right of the array, but its wiring was not mirrored. Every half-column left the array on its left whatever its side, the units were all placed in one orientation, the top channel held six metal5 buses on separate tracks, and the bottom channel's buses ran in a fixed order. The top-plate nets therefore saw different neighbours. The largest single difference was tsn's 25.2 fF to the trim's p top-plate net against tsp's 1.7 fF to the n one. An offset bench run on that extraction, made before this change at the tt corner on the nominal die, read -887 uV, -41 uV and +802 uV at input common modes of 0.2, 0.3 and 0.4 V, where the schematic stayed under 4 uV.
 
 ## Fix
 
@@ -61,4 +61,4 @@ Mirroring put each pair's buses side by side in the bottom channel. The coupling
 - `signoff sim signoff/dsm2.toml offset --corner tt --samples 0 --at temp=27 --at vdd=1.8 --out build/sim_offset`, on the extracted first integrator, for the nominal die's bit weights. It read 1.007, 1.996, 3.980, 8.094 and 15.92 steps, a step of 0.394 mV, a fit residual of 5.0 uV and a trimmed offset of 44 uV at code 0.
 - `signoff sim signoff/dsm2.toml settle --corner tt --out build/sim_settle`, on the extracted first integrator. It gave settle_diff 145.3 ns and settle_cm 91.7 ns, against 140.3 and 91.3 ns in the CI of f05e756. The differential settling is about 5 ns slower, most likely from the larger coupling between the sides. The same bench at ss_hot (`--corner ss_hot --out build/sim_settle_ss_hot`) gave settle_diff 188.7 ns and settle_cm 147.5 ns, against 184.7 and 146.8 ns in that CI.
 
-The offset's shift with input common mode and the summing nodes' common mode were not simulated here.
+The offset's shift with input common mode and the summing nodes' common mode were not simulated here, nor were the loop and noise benches with the new lumped wiring.
