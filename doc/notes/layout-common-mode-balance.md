@@ -61,4 +61,6 @@ Mirroring put each pair's buses side by side in the bottom channel. The coupling
 - `signoff sim signoff/dsm2.toml offset --corner tt --samples 0 --at temp=27 --at vdd=1.8 --out build/sim_offset`, on the extracted first integrator, for the nominal die's bit weights. It read 1.007, 1.996, 3.980, 8.094 and 15.92 steps, a step of 0.394 mV, a fit residual of 5.0 uV and a trimmed offset of 44 uV at code 0.
 - `signoff sim signoff/dsm2.toml settle --corner tt --out build/sim_settle`, on the extracted first integrator. It gave settle_diff 145.3 ns and settle_cm 91.7 ns, against 140.3 and 91.3 ns in the CI of f05e756. The differential settling is about 5 ns slower, most likely from the larger coupling between the sides. The same bench at ss_hot (`--corner ss_hot --out build/sim_settle_ss_hot`) gave settle_diff 188.7 ns and settle_cm 147.5 ns, against 184.7 and 146.8 ns in that CI.
 
-The offset's shift with input common mode and the summing nodes' common mode were not simulated here, nor were the loop and noise benches with the new lumped wiring.
+- `signoff sim signoff/dsm2.toml loop_int1 --corner tt --out build/sim_loop`, with the new lumped wiring. pm_int1 read 67.6 degrees, against 67.7 in that CI.
+
+The offset's shift with input common mode and the summing nodes' common mode were not simulated here, nor was the noise bench with the new lumped wiring.
