@@ -30,9 +30,11 @@ xsgp bsp VSS  dacn dacnb VDD VSS tgate_x4
 xsdn bsn vref dacn dacnb VDD VSS tgate_x4
 xsgn bsn VSS  dacp dacpb VDD VSS tgate_x4
 
-* top plates: VREFMID in phase 1, summing node in phase 2
-xstp tsp VREFMID p1 p1b VDD VSS tgate_x2
-xstn tsn VREFMID p1 p1b VDD VSS tgate_x2
+* top plates: joined to each other in phase 1, summing node in phase 2
+* Joined rather than reset to VREFMID, Cs1 takes no common-mode charge from the input, so the
+* summing nodes stay where the trim units' resets hold them at any input common mode.
+xstp tsp tsj p1 p1b VDD VSS tgate_x2
+xstn tsn tsj p1 p1b VDD VSS tgate_x2
 xsup tsp sp p2 p2b VDD VSS tgate_x2
 xsun tsn sn p2 p2b VDD VSS tgate_x2
 
@@ -54,7 +56,7 @@ xcin6 sn x1n mim_unit12
 xcin7 sn x1n mim_unit12
 xcin8 sn x1n mim_unit12
 
-* trim: 31 units a side, top plates switched like Cs1 at every code
+* trim: 31 units a side, top plates to VREFMID in phase 1 and the summing nodes in phase 2 at every code
 xtrim sp sn TRIMP TRIMN VREFMID p1 p1b p2 p2b
 + tpos4 tpos3 tpos2 tpos1 tpos0 tposb4 tposb3 tposb2 tposb1 tposb0
 + tneg4 tneg3 tneg2 tneg1 tneg0 tnegb4 tnegb3 tnegb2 tnegb1 tnegb0
