@@ -170,7 +170,7 @@ doc/settle_worst.png: $(SETTLE_RUN)/settle.dat scripts/plot.tcl
 doc/settle_error_worst.png: $(SETTLE_RUN)/settle.dat scripts/plot.tcl
 	$(PLOT) columns $< --x time --y x1d --form error --from 4.25198e-6 --to 4.48004e-6 \
 	  --x-origin 4.25198e-6 --x-scale 1e9 --y-scale 1e3 > build/plots/settle_error.txt
-	$(PLOT) line --out $@ --title "Settling of the last full step, extracted, ss_hot" \
+	$(PLOT) line --out $@ --title "Settling of the full step down, extracted, ss_hot" \
 	  --x-label "time from phase 2 (ns)" --y-label "distance from the settled x1 (mV)" \
 	  --y-log --y-range 0.01:1000 --mark-y "0.6:0.1% of a full step" --mark-x "200:200 ns" \
 	  --data build/plots/settle_error.txt

@@ -11,18 +11,26 @@ xsrc vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 bench_sources
 
 * Idle cycles (vin 0, y alternating) until both CMFB loops have brought the output common modes
 * within 1 mV of VCMO. Cycle 6 takes x1 to -0.3 V (y = 1), cycle 7 steps it up by a full 0.6 V
-* (vin +0.6 V, y = 0) and cycle 8 down by 0.6 V (vin -0.6 V, y = 1). Inputs change in phase 2,
-* while they are not sampled, and y just after phi1 rises, as the comparator's latch does.
-* vincm is the input common mode, 0.3 V but for the crossings.
+* (vin +0.6 V, y = 0) and cycle 8 down by 0.6 V (vin -0.6 V, y = 1). Cycle 9 lifts x1 to +0.23 V
+* (vin +0.485 V, y = 0) and cycle 10 takes a full step up to +0.83 V, x1's peak at the dc row
+* (vin +0.6 V, y = 0). Inputs change in phase 2, while they are not sampled, and y just after
+* phi1 rises, as the comparator's latch does. vincm is the input common mode, 0.3 V but for the
+* crossings.
+* Cycle 9 aims 13 mV above +0.23 V because x1 falls by that much in phase 1 of cycle 10, where y
+* stays 0 (tt), while it holds within 2 mV where y changes.
 .param tstep=3.3u vincm=0.3
 vsp vips 0 pwl(0 {vincm} {tstep} {vincm} {tstep + 2n} {vincm + 0.3} {tstep + 500n} {vincm + 0.3}
-+ {tstep + 502n} {vincm - 0.3} {tstep + 1.3u} {vincm - 0.3})
++ {tstep + 502n} {vincm - 0.3} {tstep + 1u} {vincm - 0.3} {tstep + 1.002u} {vincm + 0.2425}
++ {tstep + 1.5u} {vincm + 0.2425} {tstep + 1.502u} {vincm + 0.3} {tstep + 2.3u} {vincm + 0.3})
 vsn vins 0 pwl(0 {vincm} {tstep} {vincm} {tstep + 2n} {vincm - 0.3} {tstep + 500n} {vincm - 0.3}
-+ {tstep + 502n} {vincm + 0.3} {tstep + 1.3u} {vincm + 0.3})
++ {tstep + 502n} {vincm + 0.3} {tstep + 1u} {vincm + 0.3} {tstep + 1.002u} {vincm - 0.2425}
++ {tstep + 1.5u} {vincm - 0.2425} {tstep + 1.502u} {vincm - 0.3} {tstep + 2.3u} {vincm - 0.3})
 rip vips vinp 1k
 rin vins vinn 1k
 
-vy ys 0 pulse({vdd} 0 505n 2n 2n 498n 1u)
+* y alternates from 1 in cycle 0 and stays 0 from cycle 9
+vy ys 0 pwl(0 {vdd} 505n {vdd} 507n 0 1005n 0 1007n {vdd} 1505n {vdd} 1507n 0 2005n 0 2007n {vdd}
++ 2505n {vdd} 2507n 0 3005n 0 3007n {vdd} 3505n {vdd} 3507n 0 4005n 0 4007n {vdd} 4505n {vdd} 4507n 0)
 ry ys y 100
 
 * references, biases and phases as in the modulator
@@ -59,7 +67,7 @@ xcmp x2p x2n p1 ycmp ycmpb VDD 0 strongarm
 .ic v(xi2.xcmfb.botp)={cm0} v(xi2.xcmfb.botn)={cm0}
 
 .save v(x1p) v(x1n) v(p2) v(VCMO) v(vbn)
-.tran 0.2n 4.49u 0 0.5n
+.tran 0.2n 5.49u 0 0.5n
 
 .control
 op

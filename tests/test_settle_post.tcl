@@ -3,7 +3,7 @@
 # Phase-2 pulses start every 500 ns at 250 ns with 2 ns edges, and the file
 # ends inside a fourth, incomplete pulse. Each complete pulse has its own
 # x1d step and time constant, and the third is the one to be measured.
-proc settle_case {folder {columns {time x1d x1cm vcmo p2}} {stop 1800e-9} {fall_kick 0}} {
+proc settle_case {folder {columns {time x1d x1cm vcmo p2}} {stop 1800e-9} {fall_kick 0} {undershoot 0}} {
     set steps {{0.3 30e-9} {-0.2 25e-9} {-0.45 15e-9} {0.5 40e-9}}
     set kicks {{4e-3 20e-9} {-3e-3 25e-9} {6e-3 12e-9} {2e-3 30e-9}}
     set lines [list " [join $columns { }]"]
@@ -14,7 +14,11 @@ proc settle_case {folder {columns {time x1d x1cm vcmo p2}} {stop 1800e-9} {fall_
         set local [expr {$time - $cycle * 500e-9}]
         set rise 250e-9
         set fall 480e-9
-        if {$local < $rise} {
+        if {$undershoot > 0 && $local >= 220e-9 && $local < 230e-9} {
+            set p2 [expr {-$undershoot + ($undershoot + 0.08) * ($local - 220e-9) / 10e-9}]
+        } elseif {$undershoot > 0 && $local >= 230e-9 && $local < 240e-9} {
+            set p2 [expr {0.08 * (240e-9 - $local) / 10e-9}]
+        } elseif {$local < $rise} {
             set p2 0.0
         } elseif {$local < $rise + 2e-9} {
             set p2 [expr {1.8 * ($local - $rise) / 2e-9}]
@@ -101,7 +105,63 @@ test settle_post_switch_off_kick {
     expect_near [dict get [figures $output] cm_settle_ns] [expr {0.8 + 12 * log(6.0)}] 0.05 "cm_settle_ns"
 }
 
+# Each pulse by its count from 0, and the top step's figures beside the step's own
+test settle_post_pulses {
+    set folder [settle_case [file join [scratch_folder] settle_pulses]]
+    set steps {{0.3 30e-9} {-0.2 25e-9} {-0.45 15e-9}}
+    set level1 [expr {0.1 + [step_total $steps 1]}]
+    set level2 [expr {0.1 + [step_total $steps 2]}]
+    set arguments [list --pulse 1 --from $level1 --to $level2 --top-pulse 0 --top-from 0.1 --top-to $level1]
+    lassign [run_script settle_post.tcl $arguments [list SIGNOFF_DIR $folder]] status output errors
+    expect_equal $status 0 "exit status ($errors)"
+    set found [figures $output]
+    expect_near [dict get $found settle_ns] [expr {0.8 + [expected_settle_ns 0.2 25e-9 0.6e-3]}] 0.05 "settle_ns of pulse 1"
+    expect_near [dict get $found step_v] -0.2 1e-3 "step_v of pulse 1"
+    expect_near [dict get $found cm_settle_ns] [expr {0.8 + 25 * log(3.0)}] 0.05 "cm_settle_ns of pulse 1"
+    expect_near [dict get $found settle_top_ns] [expr {0.8 + [expected_settle_ns 0.3 30e-9 0.6e-3]}] 0.2 "settle_top_ns of pulse 0"
+    expect_near [dict get $found top_step_v] 0.3 1e-3 "top_step_v of pulse 0"
+
+    # the other way round
+    set arguments [concat [ends] [list --top-pulse 1 --top-from $level1 --top-to $level2]]
+    lassign [run_script settle_post.tcl $arguments [list SIGNOFF_DIR $folder]] status output errors
+    expect_equal $status 0 "exit status ($errors)"
+    set found [figures $output]
+    expect_near [dict get $found settle_ns] [expr {0.8 + [expected_settle_ns 0.45 15e-9 0.6e-3]}] 0.05 "settle_ns of the last pulse"
+    expect_near [dict get $found settle_top_ns] [expr {0.8 + [expected_settle_ns 0.2 25e-9 0.6e-3]}] 0.05 "settle_top_ns of pulse 1"
+    expect_equal [dict exists [figures [lindex [run_script settle_post.tcl [ends] [list SIGNOFF_DIR $folder]] 1]] settle_top_ns] 0 "top figures without a top step"
+}
+
+# p2 dips 0.15 V below its low level as phase 1 falls and comes back over the rising level
+# before it rises, so it crosses that level twice in a cycle.
+test settle_post_undershoot {
+    set folder [settle_case [file join [scratch_folder] settle_undershoot] {time x1d x1cm vcmo p2} 1800e-9 0 0.15]
+    lassign [run_script settle_post.tcl [concat {--pulse 2} [ends]] [list SIGNOFF_DIR $folder]] status output errors
+    expect_equal $status 0 "exit status ($errors)"
+    set found [figures $output]
+    expect_near [dict get $found settle_ns] [expr {0.95 + [expected_settle_ns 0.45 15e-9 0.6e-3]}] 0.05 "settle_ns"
+    expect_near [dict get $found phase_ns] 230.167 0.01 "phase_ns"
+}
+
 # FAILURES
+
+test settle_post_pulse_missing {
+    set folder [settle_case [file join [scratch_folder] settle_pulse_missing]]
+    expect_script_failure [run_script settle_post.tcl [concat {--pulse 3} [ends]] [list SIGNOFF_DIR $folder]] "*pulse 3 is past the 3 complete*"
+    expect_script_failure [run_script settle_post.tcl [concat [ends] {--top-pulse 5 --top-from 0 --top-to 0}] [list SIGNOFF_DIR $folder]] "*top step's pulse 5*"
+    expect_script_failure [run_script settle_post.tcl [concat [ends] {--top-pulse 1 --top-from 0.4}] [list SIGNOFF_DIR $folder]] "*go together*"
+    expect_script_failure [run_script settle_post.tcl [concat [ends] {--pulse 1.5}] [list SIGNOFF_DIR $folder]] "*pulse count*"
+    expect_script_failure [run_script settle_post.tcl [concat [ends] {--pulse -1}] [list SIGNOFF_DIR $folder]] "*pulse count*"
+}
+
+# The top step's ends are held to its own levels: pulse 0 runs from 0.1 to about 0.4.
+test settle_post_top_ends {
+    set folder [settle_case [file join [scratch_folder] settle_top_ends]]
+    set level1 [expr {0.1 + [step_total {{0.3 30e-9}} 1]}]
+    expect_script_failure [run_script settle_post.tcl [concat [ends] [list --top-pulse 0 --top-from 0.1 --top-to [expr {$level1 + 0.012}]]] \
+                               [list SIGNOFF_DIR $folder]] "*step's end*within 10.0 mV*"
+    expect_script_failure [run_script settle_post.tcl [concat [ends] [list --top-pulse 0 --top-from 0.088 --top-to $level1]] \
+                               [list SIGNOFF_DIR $folder]] "*step's start*within 10.0 mV*"
+}
 
 test settle_post_no_folder {
     expect_script_failure [run_script settle_post.tcl [ends] {}] "*SIGNOFF_DIR*"
