@@ -324,11 +324,16 @@ proc measure::error_pct_fs {mean reference input {full_scale 0.6}} {
 # OTA1's finite gain, so A is the drift with x1 at zero wherever x1 wandered. The
 # offset is A/B times the window's reference at the pin, so neither a1 nor the
 # reference charge is assumed. A run whose x1 barely moves apart from the bits holds
-# no news of g, so g is held near zero by a weight of (1 uV / 1e-3)^2 on it.
+# no news of g, so g is held near zero by a weight of (1 uV / 1e-3)^2 on it, or else
+# g is given, as another run's fit of the same die found it.
 variable measure::leak_weight 1e-6
 
-proc measure::offset_fit_windows {windows} {
+proc measure::offset_fit_windows {windows {leak ""}} {
     variable leak_weight
+    set fixed [expr {$leak ne ""}]
+    if {$fixed} {
+        require_numbers [list $leak] "leak"
+    }
     set count [llength $windows]
     if {$count < 1} {
         error "offset fit needs at least one window"
@@ -362,14 +367,14 @@ proc measure::offset_fit_windows {windows} {
     if {!$varying} {
         error "the bits are constant over the window, so the reference step is undetermined"
     }
-    # an A for each window, then B and g, with a step to spare
-    if {$total < $count + 3} {
-        error "offset fit needs at least [expr {$count + 3}] steps over $count windows, got $total"
+    # an A for each window, then B and g unless given, with a step to spare
+    set size [expr {$count + ($fixed ? 1 : 2)}]
+    if {$total < $size + 1} {
+        error "offset fit needs at least [expr {$size + 1}] steps over $count windows, got $total"
     }
 
     # NORMAL EQUATIONS
     # unknowns: A of each window, then B, then g
-    set size [expr {$count + 2}]
     set matrix [lrepeat $size [lrepeat $size 0.0]]
     set vector [lrepeat $size 0.0]
     set index 0
@@ -379,8 +384,12 @@ proc measure::offset_fit_windows {windows} {
             set row [lrepeat $size 0.0]
             lset row $index 1.0
             lset row $count [expr {-double($bit)}]
-            lset row $count+1 [expr {-double($x)}]
-            set step [expr {$next - $x}]
+            if {$fixed} {
+                set step [expr {$next - $x + $leak * $x}]
+            } else {
+                lset row $count+1 [expr {-double($x)}]
+                set step [expr {$next - $x}]
+            }
             for {set i 0} {$i < $size} {incr i} {
                 set ri [lindex $row $i]
                 if {$ri == 0} continue
@@ -392,10 +401,14 @@ proc measure::offset_fit_windows {windows} {
         }
         incr index
     }
-    lset matrix $count+1 $count+1 [expr {[lindex $matrix $count+1 $count+1] + $leak_weight}]
+    if {!$fixed} {
+        lset matrix $count+1 $count+1 [expr {[lindex $matrix $count+1 $count+1] + $leak_weight}]
+    }
     set solution [solve $matrix $vector]
     set gain [lindex $solution $count]
-    set leak [lindex $solution $count+1]
+    if {!$fixed} {
+        set leak [lindex $solution $count+1]
+    }
     if {!($gain > 0)} {
         error "x1 steps rise with the bit (B = $gain), so the feedback sign is wrong"
     }

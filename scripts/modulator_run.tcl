@@ -6,6 +6,7 @@ namespace eval modulator_run {
     variable x1_time 220e-9                ;# x1 sample, late in phase 1
     variable bit_time 400e-9               ;# y sample, in phase 2
     variable trim_time 50e-9               ;# trim pins change early in phase 1
+    variable common_mode_time 300e-9       ;# input common mode changes in phase 2
     variable cycles_run 0
     variable seconds_run 0.0
     variable figures {}
@@ -63,7 +64,7 @@ proc modulator_run::at_trim_point {point} {
 
 # SCHEDULE
 
-# A schedule is a list of windows {name code cycles}. A window named settle
+# A schedule is a list of windows {name code cycles ?common_mode?}. A window named settle
 # is run but not measured. Windows follow each other without a gap, because
 # the trim selects act only in phase 2 and the pins change in phase 1.
 proc modulator_run::schedule_cycles {schedule} {
@@ -103,6 +104,48 @@ proc modulator_run::trim_sources {schedule vdd} {
         set name [lindex $pins $pin]
         lappend lines "v$name ${name}_source 0 pwl($points($pin))"
         lappend lines "r$name ${name}_source $name 1k"
+    }
+    return [join $lines \n]
+}
+
+# A settle window can move the input common mode. The inputs move in phase 2 of its first cycle,
+# while they are not sampled, and its later cycles sample the new level. The edge's own kick
+# through the wiring to the summing nodes falls in that first cycle, which is not measured.
+# Without any level the inputs stay at input_common_mode.
+proc modulator_run::input_sources {schedule vin} {
+    variable period
+    variable common_mode_time
+    set points {}
+    set level ""
+    set cycle 0
+    foreach window $schedule {
+        lassign $window name code cycles common_mode
+        if {$common_mode eq ""} {
+            set common_mode [input_common_mode]
+        } elseif {![measure::is_number $common_mode]} {
+            error "window $name's input common mode '$common_mode' is not a number"
+        }
+        if {$level eq ""} {
+            lappend points 0 $common_mode
+        } elseif {$common_mode != $level} {
+            if {$name ne "settle"} {
+                error "window $name moves the input common mode, which only a settle window may"
+            }
+            set edge [expr {$cycle * $period + $common_mode_time}]
+            lappend points $edge $level [expr {$edge + 2e-9}] $common_mode
+        }
+        set level $common_mode
+        incr cycle $cycles
+    }
+    set lines {}
+    foreach side {p n} sign {1 -1} {
+        if {[llength $points] == 2} {
+            lappend lines [format "vs$side vin${side}_source 0 %.6g" [expr {[lindex $points 1] + $sign * $vin / 2.0}]]
+        } else {
+            set levels [lmap {time value} $points {format "%.6e %.6g" $time [expr {$value + $sign * $vin / 2.0}]}]
+            lappend lines "vs$side vin${side}_source 0 pwl([join $levels])"
+        }
+        lappend lines "ri$side vin${side}_source vin$side 1k"
     }
     return [join $lines \n]
 }
@@ -214,10 +257,7 @@ proc modulator_run::deck {title point temp vdd vin schedule settings {start ""}}
         "rp1 phi1_source phi1 100" \
         "vp2 phi2_source 0 pulse(0 {vdd} 250n 2n 2n 226n 500n)" \
         "rp2 phi2_source phi2 100" \
-        [format "vsp vinp_source 0 %.6g" [expr {[input_common_mode] + $vin / 2.0}]] \
-        "rip vinp_source vinp 1k" \
-        [format "vsn vinn_source 0 %.6g" [expr {[input_common_mode] - $vin / 2.0}]] \
-        "rin vinn_source vinn 1k" \
+        [input_sources $schedule $vin] \
         [trim_sources $schedule $vdd] ""
 
     if {$circuit eq "integrator"} {
@@ -376,8 +416,9 @@ proc modulator_run::simulate {point name title temp vdd vin schedule settings} {
 }
 
 # Fits the measured windows of a finished run together (one B and one leak, an A for
-# each window), and returns a dict per window name with its code, offset and fit.
-proc modulator_run::fit_windows {text schedule vdd} {
+# each window), and returns a dict per window name with its code, offset and fit. A leak
+# given is taken as it is.
+proc modulator_run::fit_windows {text schedule vdd {leak ""}} {
     set names {}
     set windows {}
     set cycle 0
@@ -409,7 +450,7 @@ proc modulator_run::fit_windows {text schedule vdd} {
         incr cycle $count
     }
     set results {}
-    foreach entry $names fit [measure::offset_fit_windows $windows] {
+    foreach entry $names fit [measure::offset_fit_windows $windows $leak] {
         lassign $entry name code reference
         dict set fit code $code
         dict set fit reference $reference

@@ -3,20 +3,14 @@ source [file join [file dirname [file normalize [info script]]] modulator_run.tc
 source [file join [file dirname [file normalize [info script]]] trim_search.tcl]
 
 namespace eval offset_run {
-    # The full trim run settles 8 cycles before its first window: with 4, bit 0 of one ff_cold die
-    # read 1.034 steps against 1.024 with 8 (doc/notes/offset-windows.md)
-    variable full_settle_cycles 8
-    variable short_settle_cycles 4
+    # Every point of a die runs the same trim run at 27 C and 1.8 V and gives the search the same
+    # inputs, so all its points take one code. Bit 0 of one ff_cold die read 1.034 steps after 4
+    # settle cycles against 1.024 after 8 (doc/notes/offset-windows.md), so the run settles 8.
+    variable settle_cycles 8
     variable change_cycles 1               ;# after each code change
+    variable windows {{0 3} {31 3} {-31 3}}
     variable trimmed_settle_cycles 4
     variable trimmed_cycles 20             ;# the trimmed offset row's window
-
-    # Windows {code cycles}. Under trapezoidal integration at reltol 1e-4 the trim run's fit
-    # residual is 2 to 4 uV at the input, against the 12 uV (3%) that bit 0 may be off; bit 0
-    # reads 1.003 to 1.024 steps over the 24 dice of the extraction. Windows of 2 cycles for the
-    # larger bits read bit 0 of an ff_cold die at 1.032 (doc/notes/offset-windows.md).
-    variable full_windows {{0 3} {1 3} {2 3} {4 3} {8 3} {16 3} {31 3} {-31 3}}
-    variable short_windows {{0 3} {31 3} {-31 3}}
 
     # These decks hold no comparator, so they integrate by trapezoids with ngspice's trtol of 7.
     # On the extracted first integrator at tt both methods at reltol 2e-5 read the nominal die's
@@ -30,25 +24,29 @@ namespace eval offset_run {
 
 # RUN 1: TRIM AT 27 C AND 1.8 V
 
-# With every bit alone the run gives the bit weights too. Away from 27 C and 1.8 V, and for the
-# dc bench, the code needs only code 0 and +-31.
-proc offset_run::schedule {full} {
-    variable full_settle_cycles
-    variable short_settle_cycles
+# Code 0 and +-31 give the offset, the step and both ranges. The bit weights are checked on the
+# nominal die at each corner (offset_cm bench), and the search takes them as nominal.
+proc offset_run::schedule {} {
+    variable settle_cycles
     variable change_cycles
-    variable full_windows
-    variable short_windows
-    if {$full} {
-        return [modulator_run::trim_schedule $full_settle_cycles $change_cycles $full_windows]
-    }
-    return [modulator_run::trim_schedule $short_settle_cycles $change_cycles $short_windows]
+    variable windows
+    return [modulator_run::trim_schedule $settle_cycles $change_cycles $windows]
 }
 
-proc offset_run::trim {point name title full} {
+# The dc bench still passes the full-run flag of an earlier schedule, which no point uses now.
+proc offset_run::trim {point name title args} {
     variable settings
-    set schedule [schedule $full]
+    set schedule [schedule]
     set text [modulator_run::simulate $point $name $title 27 1.8 0 $schedule $settings]
-    return [modulator_run::trim_figures [modulator_run::fit_windows $text $schedule 1.8]]
+    return [search_inputs [modulator_run::trim_figures [modulator_run::fit_windows $text $schedule 1.8]]]
+}
+
+# The trim figures as the search takes them: the measured offset and step with nominal weights
+proc offset_run::search_inputs {trim} {
+    if {[llength [dict get $trim weights]]} {
+        error "the trim run measured bit weights, which the search must not take"
+    }
+    return $trim
 }
 
 proc offset_run::main {} {
@@ -56,25 +54,17 @@ proc offset_run::main {} {
     variable trimmed_cycles
     variable trimmed_settings
     set point [modulator_run::point]
-    set full [modulator_run::at_trim_point $point]
 
-    set trim [trim $point offset_run1 "offset run 1: trim at 27 C and 1.8 V, shorted inputs" $full]
+    set trim [trim $point offset_run1 "offset run 1: trim at 27 C and 1.8 V, shorted inputs"]
     modulator_run::figure before_mv [expr {abs([dict get $trim offset0]) * 1e3}]
     modulator_run::figure offset0_mv [expr {[dict get $trim offset0] * 1e3}]
-    set bit 0
-    foreach weight [dict get $trim weights] {
-        modulator_run::figure w$bit $weight
-        incr bit
-    }
     modulator_run::figure step_mv [expr {[dict get $trim step] * 1e3}]
     modulator_run::figure range_pos_mv [expr {[dict get $trim range_pos] * 1e3}]
     modulator_run::figure range_neg_mv [expr {[dict get $trim range_neg] * 1e3}]
     modulator_run::figure resid_uv [expr {[dict get $trim residual] * 1e6}]
     modulator_run::figure nearest_code [dict get $trim code] %d
     modulator_run::remark "Both runs hold the first integrator alone, loaded by integrator 2, with y alternating as in the idle loop."
-    if {!$full} {
-        modulator_run::remark "Run 1 measured code 0 and +-31 only, so the bit weights are not checked at this point, and the search took them as nominal."
-    }
+    modulator_run::remark "Run 1 is the same at every point of a die and measures code 0 and +-31, so the search takes nominal bit weights, which the offset_cm bench checks on the nominal die."
 
     set reasons [modulator_run::trim_reasons $trim]
     if {[llength $reasons]} {
@@ -88,7 +78,7 @@ proc offset_run::main {} {
     # TRIM SEARCH ON THE MODEL
     set code [trim_search::code [dict get $point folder] offset_search $trim]
     modulator_run::figure code $code %d
-    modulator_run::remark "The code is the successive-approximation search's, run in Icarus on the real-number model with run 1's offset, step and bit weights; nearest_code is the nearest integer to minus the offset over the step."
+    modulator_run::remark "The code is the successive-approximation search's, run in Icarus on the real-number model with run 1's offset and step and nominal bit weights; nearest_code is the nearest integer to minus the offset over the step."
 
     # RUN 2: TRIMMED AT THE POINT
     set schedule [list [list settle $code $trimmed_settle_cycles] [list trimmed $code $trimmed_cycles]]
@@ -102,7 +92,7 @@ proc offset_run::main {} {
 
     # At 27 C and 1.8 V the trimmed offset must be the one that run 1 predicts, which also
     # shows that both runs drew the same mismatch.
-    if {$full} {
+    if {[modulator_run::at_trim_point $point]} {
         set predicted [expr {[dict get $trim offset0] + $code * [dict get $trim step]}]
         modulator_run::figure predicted_mv [expr {$predicted * 1e3}]
     }

@@ -1,4 +1,5 @@
 source [file join $::root scripts dc_bench.tcl]
+source [file join $::root scripts offset_cm_bench.tcl]
 
 # SYNTHETIC MODULATOR LOGS
 
@@ -32,12 +33,13 @@ proc modulator_log {schedule offset0 step {a1 0.5} {reference 0.598} {vdd 1.8}} 
     return [join $lines \n]
 }
 
+# Every bit alone: the offset_cm run without its windows at other common modes
 proc full_schedule {} {
-    return [offset_run::schedule 1]
+    return [lsearch -all -inline -not -index 0 -glob [offset_cm::schedule] cm*]
 }
 
 proc short_schedule {} {
-    return [offset_run::schedule 0]
+    return [offset_run::schedule]
 }
 
 test bench_trim_figures {
@@ -243,18 +245,32 @@ test bench_start_levels {
     expect_error {modulator_run::start_levels "v(xdut.vbn) = nan\nv(xdut.vcmo) = 0.9\nv(xdut.vrefmid) = 0.3\n" op} "*v(xdut.vbn)*"
 }
 
-# The full trim run has every bit alone and the short one code 0 and +-31 only, each after a settle.
+# The trim run has code 0 and +-31 only, and the offset_cm run every bit alone and then code 0 at
+# each common mode, each window after a settle at its own code and level.
 test bench_offset_schedules {
-    set names [lmap window [offset_run::schedule 1] {lindex $window 0}]
-    expect_equal [lsearch -all -inline -not $names settle] {code0 code1 code2 code4 code8 code16 code31 code-31} "full run"
-    set names [lmap window [offset_run::schedule 0] {lindex $window 0}]
-    expect_equal [lsearch -all -inline -not $names settle] {code0 code31 code-31} "short run"
-    expect_equal [lindex $names 0] settle "first window"
-    foreach window [offset_run::schedule 0] {
+    set names [lmap window [offset_run::schedule] {lindex $window 0}]
+    expect_equal [lsearch -all -inline -not $names settle] {code0 code31 code-31} "trim run"
+    expect_equal [lindex [offset_run::schedule] 0] {settle 0 8} "trim run's settle"
+    expect_equal [modulator_run::schedule_cycles [offset_run::schedule]] 19 "trim run's cycles"
+    foreach window [offset_run::schedule] {
         lassign $window name code cycles
         if {$name ne "settle" && $code ne [string range $name 4 end]} {
             error "window $name runs at code $code"
         }
+    }
+    set schedule [offset_cm::schedule]
+    set measured [lsearch -all -inline -not -index 0 $schedule settle]
+    expect_equal [lmap window $measured {lindex $window 0}] {code0 code1 code2 code4 code8 code16 code31 code-31 cm03 cm02 cm04} "offset_cm run"
+    expect_equal [lmap window $measured {lindex $window 3}] {0.3 0.3 0.3 0.3 0.3 0.3 0.3 0.3 0.3 0.2 0.4} "common modes"
+    expect_equal [lindex $schedule 0] {settle 0 8 0.3} "offset_cm run's settle"
+    expect_equal [modulator_run::schedule_cycles $schedule] 65 "offset_cm run's cycles"
+    for {set index 2} {$index < [llength $schedule]} {incr index 2} {
+        lassign [lindex $schedule $index] name code cycles level
+        lassign [lindex $schedule $index+1] window_name window_code window_cycles window_level
+        if {$name ne "settle" || $code != $window_code || $level != $window_level} {
+            error "window [lindex $schedule $index+1] does not follow a settle at its code and level"
+        }
+        expect_equal [list $cycles $window_cycles] [expr {[string match cm* $window_name] ? [dict get {cm03 {1 4} cm02 {6 4} cm04 {7 4}} $window_name] : {1 3}}] "$window_name's settle and window"
     }
     expect_equal [modulator_run::trim_schedule 5 2 {{0 6} {7 3} {-7 4}}] {{settle 0 5} {code0 0 6} {settle 7 2} {code7 7 3} {settle -7 2} {code-7 -7 4}} "settle after each change"
     expect_equal [modulator_run::trim_schedule 5 0 {{0 3} {7 3}}] {{settle 0 5} {code0 0 3} {code7 7 3}} "no settle after a change"

@@ -102,6 +102,59 @@ test offset_fit_leak {
     }
 }
 
+# A leak given is used as it is: the right one gives every offset, a wrong one does not.
+test offset_fit_given_leak {
+    set offsets {5.9e-3 6.29e-3 -6.1e-3 17.9e-3}
+    set windows [leaky_windows $offsets 2e-4]
+    foreach fit [measure::offset_fit_windows $windows 2e-4] offset $offsets {
+        expect_near [dict get $fit offset] $offset 1e-8 "offset $offset with the leak given"
+        expect_near [dict get $fit g] 2e-4 1e-15 "leak"
+        expect_near [dict get $fit residual] 0 1e-12 "residual"
+    }
+    set worst 0
+    foreach fit [measure::offset_fit_windows $windows 0] offset $offsets {
+        expect_near [dict get $fit g] 0 1e-15 "leak given as zero"
+        set worst [expr {max($worst, abs([dict get $fit offset] - $offset))}]
+    }
+    if {!($worst > 1e-6)} {
+        error "a wrong leak left every offset within $worst V"
+    }
+}
+
+# Alternating bits over an even window: a reference charge 1% larger in one window leaves
+# each window's A exact, in either order, and shows in the residual.
+test offset_fit_given_leak_even_windows {
+    set leak 3e-4
+    foreach charges {{0.6 0.606} {0.606 0.6}} {
+        set windows {}
+        set x1 0.15
+        foreach offset {1e-3 -2e-3} charge $charges {
+            set samples [list $x1]
+            set bits {}
+            foreach bit {1 -1 1 -1} {
+                set x1 [expr {$x1 + 0.5 * ($offset - $bit * $charge) - $leak * $x1}]
+                lappend bits $bit
+                lappend samples $x1
+            }
+            lappend windows [list $samples $bits 0.6]
+        }
+        set fits [measure::offset_fit_windows $windows $leak]
+        foreach fit $fits offset {1e-3 -2e-3} {
+            expect_near [dict get $fit A] [expr {0.5 * $offset}] 1e-12 "A with charges $charges"
+        }
+        if {!([dict get [lindex $fits 0] residual] > 1e-4)} {
+            error "the reference charge's step left no residual"
+        }
+    }
+}
+
+test offset_fit_given_leak_garbled {
+    set windows [leaky_windows {1e-3} 2e-4]
+    expect_error {measure::offset_fit_windows $windows nan} "*leak*"
+    set short [list [list {0.1 -0.2 0.1} {1 -1} 0.6]]
+    expect_error {measure::offset_fit_windows $short 2e-4} "*at least 3 steps over 1 windows*"
+}
+
 # Windows of two steps, as the trim run's larger bits have, share B and the leak with a longer
 # window, in either order.
 test offset_fit_two_step_windows {

@@ -85,7 +85,7 @@ The trim array injects charge at the first integrator's summing nodes in phase 2
 
 The code is found once at 27 C and 1.8 V with both inputs held at 0.3 V, and must be stored by the chip. We find it in two stages:
 
-1. A trim run at 27 C fits the drift of x1 over short windows at code 0, at each bit and at +31 and -31, which gives the die's offset at code 0, the step, the weight of every bit and both ends of the range. The offset bench runs it on the transistors for each die, and the dc bench runs it without the bit windows for each corner. Both then run the search below in Icarus on the real-number model with that run's offset, step and bit weights (nominal weights where the run has no bit windows), and apply the code it settles on.
+1. A trim run at 27 C fits the drift of x1 over short windows at code 0, +31 and -31, which gives the die's offset at code 0, the step and both ends of the range. The offset bench runs the same trim run at every point of a die and the dc bench at every corner. Both then run the search below in Icarus on the real-number model with that run's offset and step and nominal bit weights, and apply the code it settles on, so every point of a die takes one code. The weight of every bit is measured on the nominal die at each corner (offset_cm bench).
 2. On silicon the successive-approximation search (rtl/trim_sar.sv, described in the note *Trim search*) finds the code from dout alone. It runs on the modulator's clock and raises `done` after exactly 57,806 cycles (28.9 ms at 2 MHz).
 
 | port of trim_sar | direction | function |

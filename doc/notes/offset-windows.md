@@ -6,18 +6,17 @@ The offset bench fits the x1 steps of the first integrator alone (loaded by inte
 
 | point | run | settings | windows (cycles) | cycles |
 |---|---|---|---|---|
-| 27 C, 1.8 V | 1, at 27 C and 1.8 V | integrator, trapezoids, reltol 1e-4, trtol 7, 10 ns | settle 8, code 0 for 3, then 1 settle and 3 at each of codes 1, 2, 4, 8, 16, 31 and -31 | 39 |
-| 27 C, 1.8 V | 2, at the point | integrator, trapezoids, reltol 2e-4, trtol 7, 10 ns | settle 4 at the code, trimmed 20 | 24 |
-| other temperature or supply | 1, at 27 C and 1.8 V | as run 1 above | settle 4, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 15 |
-| other temperature or supply | 2, at the point | as run 2 above | settle 4 at the code, trimmed 20 | 24 |
-| dc bench | 1, at 27 C and 1.8 V | as run 1 above | as the short run above | 15 |
+| every point of a die | 1, at 27 C and 1.8 V | integrator, trapezoids, reltol 1e-4, trtol 7, 10 ns | settle 8, code 0 for 3, then 1 settle and 3 at +31 and at -31 | 19 |
+| every point of a die | 2, at the point | integrator, trapezoids, reltol 2e-4, trtol 7, 10 ns | settle 4 at the code, trimmed 20 | 24 |
+| dc bench | 1, at 27 C and 1.8 V | as run 1 above | as run 1 above | 19 |
 | dc bench | 2, at the corner | modulator, the header's trapezoids and trtol 1, default reltol, 10 ns | settle 8 at the code, averaged 256 | 264 |
+| offset_cm bench, nominal die | one run at the corner | as run 1 above | settle 8, code 0 for 3, then 1 settle and 3 at each of codes 1, 2, 4, 8, 16, 31 and -31, then code 0 for 4 at input common modes of 0.3, 0.2 and 0.4 V after 3, 5 and 6 settle cycles | 65 |
 
 Every deck simulates the extracted first integrator (Magic, capacitance only, fingers merged).
 Each run starts from an operating point of its own deck, which sets both CMFBs at their balance
 (doc/notes/offset-start.md).
 
-The code is the successive-approximation search's (rtl/trim_sar.sv), run in Icarus on the real-number model with run 1's offset, step and bit weights (nominal weights where run 1 has no bit windows), and the bench also prints nearest_code, the nearest integer to minus the code-0 offset over the step, where the step is a line through the offsets of every window against their codes. At a 27 C point every bit weight must be within 3% of its nominal, the step within 2% of vref/1536 and both ranges at least 12 mV, or the bench withholds after_mv. Away from 27 C only code 0 and +-31 are run, so the step and the ranges are checked and the weights are not. At a 27 C point the bench also prints predicted_mv, the offset that run 1 predicts for the chosen code. It agrees with run 2 to some tens of microvolts, which also shows that both runs drew the same mismatch.
+The code is the successive-approximation search's (rtl/trim_sar.sv), run in Icarus on the real-number model with run 1's offset and step and nominal bit weights, so every point of a die takes the same code (doc/notes/one-code-a-die.md). The bench also prints nearest_code, the nearest integer to minus the code-0 offset over the step, where the step is a line through the offsets of every window against their codes. At every point the step must be within 2% of vref/1536 and both ranges at least 12 mV, or the bench withholds after_mv. The bit weights are checked on the nominal die at each corner by the offset_cm bench, each within 3% of its nominal. At a 27 C point the bench also prints predicted_mv, the offset that run 1 predicts for the chosen code. It agrees with run 2 to some tens of microvolts, which also shows that both runs drew the same mismatch.
 
 ## Trapezoids in the offset decks
 

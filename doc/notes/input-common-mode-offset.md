@@ -1,0 +1,26 @@
+# Offset against the input common mode
+
+The offset_cm bench runs the first integrator stage (modulator_run's stage deck, the loop's alternating bit, shorted inputs) on the nominal die at each corner's own temperature and supply. After code 0 and every trim bit alone at an input common mode of 0.3 V, it holds code 0 for 4 cycles at 0.3 V, at 0.2 V and at 0.4 V. The input sources move in phase 2 of a settle cycle, with 2 ns edges, while the inputs are not sampled. The rows hold the offset at 0.2 and 0.4 V to within 25 uV of the same run's 0.3 V window, and the summing nodes' common mode ((sp + sn)/2, averaged from 430 to 470 ns of each cycle, late in phase 2) to within 5 mV of its level at 0.3 V.
+
+## Results at tt
+
+| circuit | offset at 0.3 V (uV) | offset shift at 0.2 / 0.4 V (uV) | summing-node shift at 0.2 / 0.4 V (mV) | fit residual, common-mode windows (uV) |
+|---|---|---|---|---|
+| extraction of commit 30131fd, top plates reset to VREFMID | -42.8 | -844.6 / +844.6 | +51.7 / -51.8 | 48.2 |
+| schematic with Cs1's top plates joined in phase 1 | 8.4 | +1.0 / +2.6 | -0.05 / -0.14 | 2.9 |
+
+Both are `signoff sim signoff/dsm2.toml offset_cm --corner tt`, the second with `--schematic` in a copy of the project with the joined-plate change applied to spice/integrator1.spice. The bit weights, step and ranges of the same runs meet their rows (worst bit 1.6% and 0.8% off, step 1.3% and 1.0% above vref/1536).
+
+## Cause and fix
+
+With the top plates reset to VREFMID in phase 1, Cs1 takes the input's common mode as charge and puts it on the summing nodes in phase 2, so they move about 52 mV for 0.1 V at the input. The extraction couples sp and sn unequally to the switched top-plate nets, and the offset then moves about 16 uV a millivolt of summing-node common mode. The same die's offset at 0.2 V and 0.4 V was -887 and +802 uV in separate runs against -41 uV at 0.3 V, shifts of -846 and +843 uV, which the bench reproduces within 2 uV.
+
+Joining the top plates to each other in phase 1 leaves no common-mode charge on Cs1, and on the schematic the summing nodes stay within 0.14 mV. The rows stay open on this branch until the first integrator's layout is redrawn with the joined plates.
+
+## Bench details
+
+- The common-mode windows are fitted apart from the code windows and take the code windows' leak. With the reset plates the reference charge moves with the summing nodes, and a leak fitted from the common-mode windows alone read 0.011 instead of 0.0002, which moved the offset at 0.3 V by 480 uV.
+- The windows are 4 cycles, an even count, so that with y alternating a reference charge that differs between windows does not bias the window's offset.
+- The input edge couples into the summing nodes through the extracted wiring. Placed in the last cycle of the window before, it moved that window's offset by about 28 uV, so the edge is now in the first settle cycle, which is not measured.
+- On the extraction the summing nodes went 0.57 of their remaining way each cycle after a 0.1 V step, so the 0.2 V level settles 6 cycles and the 0.4 V level, a 0.2 V step, 7.
+- With the joined plates the summing nodes drifted about 12 mV over the first 40 cycles of the run, from where the start left them, so the 0.3 V reference window comes right before the other two and not at the start of the run.
