@@ -49,3 +49,24 @@ Under the rows' fixed work (corners, samples, points and windows), a cheaper cyc
 a leaner phase generator (156 transistors, 100 of them in the trim selects, more than the first
 integrator's 117) and a comparator that the integration can follow at ngspice's default
 truncation-error control. The row stays open in signoff/pending with these figures.
+
+## Cycles after one code a die and the common-mode rows
+
+The budget counts simulated clock cycles of the first integrator stage and of the modulator over the whole sign-off, at most 4,200. With every point of a die on the same 19-cycle trim run (doc/notes/one-code-a-die.md), the offset_cm bench on the nominal die at each corner and the settle bench's step to +0.83 V, the cycles go as follows.
+
+| deck | runs | cycles a run | cycles before | cycles after |
+|---|---|---|---|---|
+| offset run 1 | 24 points at 27 C, 32 range points | 19 (was 39 and 15) | 1,416 | 1,064 |
+| offset run 2 | 56 points | 24 | 1,344 | 1,344 |
+| offset_cm | 4 corners, nominal die | 65 | none | 260 |
+| dc run 1 | 4 corners | 19 (was 15) | 60 | 76 |
+| dc run 2 | 4 corners | 264 | 1,056 | 1,056 |
+| settle | 4 corners | 11 (was 9) | 36 | 44 |
+| settle under the planted slow-phase fault | 4 corners | 11 (was 9) | 36 | 44 |
+| startup | 4 corners | 40 | 160 | 160 |
+| supply | tt | 30 | 30 | 30 |
+| total | | | 4,138 | 4,078 |
+
+The first integrator's own configuration runs the same settle deck at its 4 corners, 44 cycles (36 before), which brings the totals to 4,174 and 4,122. The loop, noise, comparator and phase-generator benches and the model's block runs simulate no clock cycle of either circuit and are not counted.
+
+The offset_cm run took 138 s of ngspice at tt on the schematic with Cs1's top plates joined and 155 s on the extraction of commit 30131fd, each beside one other run of ours and others' runs on the same machine, about 2.1 to 2.4 s a cycle.
