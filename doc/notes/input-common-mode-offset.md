@@ -11,6 +11,8 @@ The offset_cm bench runs the first integrator stage (modulator_run's stage deck,
 
 Both are `signoff sim signoff/dsm2.toml offset_cm --corner tt`, the second with `--schematic` in a copy of the project with the joined-plate change applied to spice/integrator1.spice. The bit weights, step and ranges of the same runs meet their rows (worst bit 1.6% and 0.8% off, step 1.3% and 1.0% above vref/1536).
 
+On the extraction at the other corners (`signoff sim signoff/dsm2.toml offset_cm --corner ss_hot,ss_cold,ff_cold`) the offset moved -733.5 and +733.4 uV at ss_hot, -735.3 and +736.3 uV at ss_cold and -968.3 and +977.1 uV at ff_cold, and the summing nodes 50.8 to 52.6 mV either way. The trim rows were met at every corner, the worst bit at ff_cold (bit 0 at 1.025 steps, 2.5% against 3%). The joined-plate schematic was run at tt only.
+
 ## Cause and fix
 
 With the top plates reset to VREFMID in phase 1, Cs1 takes the input's common mode as charge and puts it on the summing nodes in phase 2, so they move about 52 mV for 0.1 V at the input. The extraction couples sp and sn unequally to the switched top-plate nets, and the offset then moves about 16 uV a millivolt of summing-node common mode. The same die's offset at 0.2 V and 0.4 V was -887 and +802 uV in separate runs against -41 uV at 0.3 V, shifts of -846 and +843 uV, which the bench reproduces within 2 uV.
