@@ -15,6 +15,8 @@ The bit weights are still checked, now on the nominal die at each corner, by the
 
 The test offset_one_code_a_die writes run 1 at 27 C and 1.8 V, at -40 C and 1.62 V and at 125 C and 1.98 V with a stand-in ngspice and requires the three decks to be identical. It also requires the search's inputs to be the measured offset and step with weights of 1, 2, 4, 8 and 16.
 
+The offset bench was run at tt with two samples (`signoff sim signoff/dsm2.toml offset --corner tt --samples 2`, extracted first integrator, 10 points). Each die read the same offset, step and code at all five of its points (sample 1: -2.752 mV, code 7; sample 2: -0.153 mV, code 0). after_mv was 0.033 and 0.156 mV at 27 C and at most 0.153 mV over the range points, each point 43 cycles.
+
 ## Cost
 
 | run | points | before (cycles) | after (cycles) |
