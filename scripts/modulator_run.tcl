@@ -177,11 +177,14 @@ proc modulator_run::input_common_mode {} {
     return 0.3
 }
 
-# True when the cell netlists hold the first integrator itself, which only its extraction does
+# True when the cell netlists hold the first integrator flat, as its extraction is. Under
+# --schematic signoff puts the hand-written integrator1 into the cell netlist too, and that one
+# instantiates its CMFB (cmfb_sc), whose plates go by hierarchical names.
 proc modulator_run::extracted_integrator {files} {
     foreach file $files {
-        if {[regexp -line -nocase {^\.subckt\s+integrator1\s} [measure::read_text $file]]} {
-            return 1
+        set text [measure::read_text $file]
+        if {[regexp -nocase {(?:^|\n)\.subckt\s+integrator1\s(.*?)\n\.ends} $text -> body]} {
+            return [expr {![regexp -line -nocase {^x.*\scmfb_sc\s*$} $body]}]
         }
     }
     return 0

@@ -377,7 +377,7 @@ test bench_environment_unset {
 }
 
 # The extraction of the first integrator is flat, so its CMFB plates go by flat names, and the
-# schematic's by hierarchical ones.
+# schematic's by hierarchical ones, also where the hand-written integrator1 is in the cell netlist.
 test bench_deck_first_integrator {
     set folder [scratch_folder]
     set schematic [write_file [file join $folder cells_schematic.spice] ".subckt ota_folded1 a b\n.ends\n"]
@@ -392,6 +392,13 @@ test bench_deck_first_integrator {
     set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
     if {![regexp -line {v\(xdut\.xi1\.xcmfb_topp\)} $deck] || ![regexp -line {v\(xdut\.xi2\.xcmfb\.topp\)} $deck]} {
         error "the CMFB plates are not named for the extraction of the first integrator alone"
+    }
+    set hand_written [write_file [file join $folder cells_hand_written.spice] \
+                          ".subckt integrator1 a b\nxcmfb x1p x1n cmc VCMO vbn p1 p1b p2 p2b VDD VSS cmfb_sc\n.ends\n"]
+    dict set point netlist [list $schematic $hand_written]
+    set deck [modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8} {vbn 0.62 vcmo 0.91 vrefmid 0.298}]
+    if {![regexp -line {v\(xdut\.xi1\.xcmfb\.topp\)} $deck]} {
+        error "the hand-written first integrator's CMFB plates are not under their hierarchical names"
     }
     dict set point netlist [list [file join $folder none.spice]]
     expect_error {modulator_run::deck "title" $point 27 1.8 0 $schedule {circuit integrator max_step 1e-8}} "*no such file*"
