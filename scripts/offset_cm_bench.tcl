@@ -11,7 +11,7 @@ namespace eval offset_cm {
     # 30131fd at tt the summing nodes' common mode went 0.57 of its remaining way a cycle after
     # a 0.1 V input step, and the first settle cycle, which holds the edge, does not sample the
     # new level. The reference comes right before the others because with Cs1's top plates
-    # joined the summing nodes drifted 12 mV over the first 40 cycles. With y alternating, an
+    # joined code 0 read 24 uV apart at cycles 8 and 40 (schematic, tt). With y alternating, an
     # even window takes no bias from a reference charge that moves with the common mode.
     variable levels {{cm03 0.3 1 4} {cm02 0.2 6 4} {cm04 0.4 7 4}}
     variable summing_from 430e-9           ;# summing nodes averaged late in phase 2

@@ -69,4 +69,4 @@ The budget counts simulated clock cycles of the first integrator stage and of th
 
 The first integrator's own configuration runs the same settle deck at its 4 corners, 44 cycles (36 before), which brings the totals to 4,174 and 4,122. The loop, noise, comparator and phase-generator benches and the model's block runs simulate no clock cycle of either circuit and are not counted.
 
-The offset_cm run took 138 s of ngspice at tt on the schematic with Cs1's top plates joined and 155 s on the extraction of commit 30131fd, each beside one other run of ours and others' runs on the same machine, about 2.1 to 2.4 s a cycle.
+The offset_cm run took 155 s of ngspice at tt on the extraction of commit 30131fd and 130 to 175 s at the other corners, and 167 to 194 s on the schematic with Cs1's top plates joined, each beside one other run of ours and others' runs on the same machine, about 2 to 3 s a cycle.

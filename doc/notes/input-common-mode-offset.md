@@ -7,11 +7,13 @@ The offset_cm bench runs the first integrator stage (modulator_run's stage deck,
 | circuit | offset at 0.3 V (uV) | offset shift at 0.2 / 0.4 V (uV) | summing-node shift at 0.2 / 0.4 V (mV) | fit residual, common-mode windows (uV) |
 |---|---|---|---|---|
 | extraction of commit 30131fd, top plates reset to VREFMID | -42.8 | -844.6 / +844.6 | +51.7 / -51.8 | 48.2 |
-| schematic with Cs1's top plates joined in phase 1 | 8.4 | +1.0 / +2.6 | -0.05 / -0.14 | 2.9 |
+| schematic with Cs1's top plates joined in phase 1 | 20.7 | -1.6 / -3.8 | -0.04 / -0.13 | 4.5 |
 
-Both are `signoff sim signoff/dsm2.toml offset_cm --corner tt`, the second with `--schematic` in a copy of the project with the joined-plate change applied to spice/integrator1.spice. The bit weights, step and ranges of the same runs meet their rows (worst bit 1.6% and 0.8% off, step 1.3% and 1.0% above vref/1536).
+Both are `signoff sim signoff/dsm2.toml offset_cm --corner tt`, the second with `--schematic` in a copy of the project with the joined-plate change applied to spice/integrator1.spice. The bit weights, step and ranges of the same runs meet their rows (worst bit 1.6% and 0.8% off, step 1.3% and 1.0% above vref/1536). The schematic run is the one after the deck writer was mended to start the hand-written first integrator's CMFB at its balance; before that its CMFB plates started near 0.05 V, and the shifts read +1.0 and +2.6 uV.
 
-On the extraction at the other corners (`signoff sim signoff/dsm2.toml offset_cm --corner ss_hot,ss_cold,ff_cold`) the offset moved -733.5 and +733.4 uV at ss_hot, -735.3 and +736.3 uV at ss_cold and -968.3 and +977.1 uV at ff_cold, and the summing nodes 50.8 to 52.6 mV either way. The trim rows were met at every corner, the worst bit at ff_cold (bit 0 at 1.025 steps, 2.5% against 3%). The joined-plate schematic was run at tt only.
+On the extraction at the other corners (`signoff sim signoff/dsm2.toml offset_cm --corner ss_hot,ss_cold,ff_cold`) the offset moved -733.5 and +733.4 uV at ss_hot, -735.3 and +736.3 uV at ss_cold and -968.3 and +977.1 uV at ff_cold, and the summing nodes 50.8 to 52.6 mV either way. The trim rows were met at every corner, the worst bit at ff_cold (bit 0 at 1.025 steps, 2.5% against 3%).
+
+The joined-plate schematic at every corner (`--corner tt,ss_hot,ss_cold,ff_cold --schematic`) met every row: offset shifts from -3.8 to +7.4 uV (ff_cold worst), summing-node shifts within 0.22 mV, worst bit 2.4% (bit 0 at ss_hot). At ss_hot the code-0 window right after the 8 settle cycles still moves, with a fit residual of 35 uV against 2 to 10 uV for the other code windows, and that is what puts bit 0 at 1.024 steps. Starting Cs1's joined top plates at VREFMID did not change it (29 uV). The extraction at ss_hot shows no such thing (1.2 uV).
 
 ## Cause and fix
 
@@ -25,4 +27,4 @@ Joining the top plates to each other in phase 1 leaves no common-mode charge on 
 - The windows are 4 cycles, an even count, so that with y alternating a reference charge that differs between windows does not bias the window's offset.
 - The input edge couples into the summing nodes through the extracted wiring. Placed in the last cycle of the window before, it moved that window's offset by about 28 uV, so the edge is now in the first settle cycle, which is not measured.
 - On the extraction the summing nodes went 0.57 of their remaining way each cycle after a 0.1 V step, so the 0.2 V level settles 6 cycles and the 0.4 V level, a 0.2 V step, 7.
-- With the joined plates the summing nodes drifted about 12 mV over the first 40 cycles of the run, from where the start left them, so the 0.3 V reference window comes right before the other two and not at the start of the run.
+- With the joined plates code 0 read -3.4 uV in the first window and +20.7 uV in the reference window 30 cycles later (schematic, tt), so the 0.3 V reference window comes right before the other two and not at the start of the run.
