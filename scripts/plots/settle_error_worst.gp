@@ -1,7 +1,7 @@
 # gnuplot -e "data='ERROR.txt'; out='PLOT.png'" scripts/plots/settle_error_worst.gp
 load "scripts/plots/style.gp"
 
-set title "Settling of the last full step, extracted, ss_hot" noenhanced
+set title "Settling of the full step down, extracted, ss_hot" noenhanced
 set xlabel "time from phase 2 (ns)"
 set ylabel "distance from the settled x1 (mV)"
 set logscale y
