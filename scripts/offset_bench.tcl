@@ -76,9 +76,9 @@ proc offset_run::main {} {
     }
 
     # TRIM SEARCH ON THE MODEL
-    set code [trim_search::code [dict get $point folder] offset_search $trim]
+    set code [trim_search::code $point offset_search $trim]
     modulator_run::figure code $code %d
-    modulator_run::remark "The code is the successive-approximation search's, run in Icarus on the real-number model with run 1's offset and step and nominal bit weights; nearest_code is the nearest integer to minus the offset over the step."
+    modulator_run::remark "The code is the successive-approximation search's, run in Icarus on the real-number model of the process corner's block runs at 27 C and 1.8 V with run 1's offset and step and nominal bit weights; nearest_code is the nearest integer to minus the offset over the step."
 
     # RUN 2: TRIMMED AT THE POINT
     set schedule [list [list settle $code $trimmed_settle_cycles] [list trimmed $code $trimmed_cycles]]

@@ -223,9 +223,13 @@ test offset_one_code_a_die {
     set step [expr {1.01 * 0.598 / 1536}]
     set schedule [offset_run::schedule]
     set trim [offset_run::search_inputs [modulator_run::trim_figures [modulator_run::fit_windows [modulator_log $schedule 1.3e-3 $step] $schedule 1.8]]]
-    set case [trim_search::case $trim]
-    expect_near [dict get $case offset_mv] 1.3 1e-6 "offset"
-    expect_near [dict get $case step_mv] [expr {$step * 1e3}] 1e-6 "measured step"
-    expect_equal [lmap bit {0 1 2 3 4} {dict get $case w$bit}] {1 2 4 8 16} "nominal weights"
+    set parameters [trim_search::parameters [trim_blocks] $trim]
+    expect_near [dict get $parameters OFFSET] 1.3e-3 1e-9 "offset"
+    expect_near [dict get $parameters STEP] $step 1e-9 "measured step"
+    foreach bit {0 1 2 3 4} {
+        if {[dict exists $parameters W$bit]} {
+            error "bit $bit is given a weight [dict get $parameters W$bit], where the model's nominal one is wanted"
+        }
+    }
     expect_error {offset_run::search_inputs [dict replace $trim weights {1 2 4 8 16}]} "*measured bit weights*"
 }
