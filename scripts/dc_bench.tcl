@@ -69,7 +69,7 @@ proc dc_run::main {} {
     set point [modulator_run::point]
 
     # RUN 1: CODE AT 27 C AND 1.8 V
-    set trim [offset_run::trim $point dc_run1 "dc run 1: trim at 27 C and 1.8 V, shorted inputs" 0]
+    set trim [offset_run::trim $point dc_run1 "dc run 1: trim at 27 C and 1.8 V, shorted inputs"]
     set code [trim_search::code $point dc_search $trim]
 
     # RUN 2: DC INPUT AT THE POINT

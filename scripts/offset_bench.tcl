@@ -33,8 +33,7 @@ proc offset_run::schedule {} {
     return [modulator_run::trim_schedule $settle_cycles $change_cycles $windows]
 }
 
-# The dc bench still passes the full-run flag of an earlier schedule, which no point uses now.
-proc offset_run::trim {point name title args} {
+proc offset_run::trim {point name title} {
     variable settings
     set schedule [schedule]
     set text [modulator_run::simulate $point $name $title 27 1.8 0 $schedule $settings]

@@ -12,7 +12,7 @@ where s is the summing nodes' level and Cpar is the capacitance of a top-plate n
 
     (vin_cm - 0.3 V) (dCpar Cs - dCs Cpar) / (Cs + Cpar)
 
-We checked this derivation and agree with it. With Cs = 1 pF and Cpar near 136 fF, a dCpar of 0.25 fF gives about 22 uV of offset per 0.1 V of common mode, so the layout must hold dCpar to about 0.25 fF. The dCs term holds the MIM units' random mismatch, which no layout removes.
+With Cs = 1 pF and Cpar near 136 fF, a dCpar of 0.25 fF gives about 22 uV of offset per 0.1 V of common mode, so the layout must hold dCpar to about 0.25 fF. The dCs term holds the MIM units' random mismatch, which no layout removes.
 
 ## Cause
 

@@ -79,7 +79,7 @@ The residual stops falling at the eighth cycle, so the full trim run settled for
 
 That start held each CMFB at guessed levels, which at 125 C and 1.62 V left x1's common mode settling for some 15 cycles (doc/notes/offset-start.md). From the balance that an operating point gives, 4 cycles of settling before the full trim run's first window read the offset within 4 uV and every bit weight within 0.5% of 8 cycles on three dice (tt nominal, ss_hot samples 1 and 2, extracted, trapezoids). CI of 1be27d2 ran the full trim run with 4 cycles, and bit 0 of ff_cold sample 4 read 1.034 steps, past the bench's 3%, where 8 cycles had read it at 1.024 at most over the eight ff_cold dice. The full trim run settles for 8 cycles again, and a 27 C point costs 63 cycles.
 
-Bit 0 weighs 1.003 to 1.024 steps over the 24 dice of the extracted first integrator (run with 8 cycles of settling, below), against 0.995 to 1.009 on the schematic. In the extraction its unit's bottom plate on the n side is coupled to the trim's top plate by about 1.1 fF more than its own 1.6 fF of fringe, and on the p side by 0.3 fF more (doc/notes/layout-trim-bus-coupling.md); which wiring carries the n side's part was not traced. The bench's 3% bound on each bit is there to find a dead or shorted bit, and it is kept.
+On the layout of 30131fd, bit 0 weighed 1.003 to 1.024 steps over the 24 dice of the extracted first integrator (run with 8 cycles of settling, below), against 0.995 to 1.009 on the schematic. In the extraction its unit's bottom plate on the n side is coupled to the trim's top plate by about 1.1 fF more than its own 1.6 fF of fringe, and on the p side by 0.3 fF more (doc/notes/layout-trim-bus-coupling.md); which wiring carries the n side's part was not traced. The mirrored layout couples the two sides' trim buses equally (doc/notes/layout-common-mode-balance.md). The bit windows now run on the nominal die at each corner in the offset_cm bench, whose 3% bound on each bit is there to find a dead or shorted bit.
 
 ## dc bench
 
