@@ -103,7 +103,7 @@ CROSSING_CORNERS := ss_cold ff_hot_low ss_hot_passives_low ff_cold_passives_high
 CROSSING_BENCHES := settle loop_int1 loop_int2 startup comparator phase_gen supply
 CROSSING_CM_CORNERS := ss_cold_cm02 ss_cold_cm04 ff_hot_low_cm02 ff_hot_low_cm04
 
-crossings: deps netlists
+crossings: deps netlists $(EXTRACTED)
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(CORES) \

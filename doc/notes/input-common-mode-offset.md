@@ -15,11 +15,24 @@ On the extraction at the other corners (`signoff sim signoff/dsm2.toml offset_cm
 
 The joined-plate schematic at every corner (`--corner tt,ss_hot,ss_cold,ff_cold --schematic`) met every row: offset shifts from -3.8 to +7.4 uV (ff_cold worst), summing-node shifts within 0.22 mV, worst bit 2.4% (bit 0 at ss_hot). At ss_hot the code-0 window right after the 8 settle cycles still moves, with a fit residual of 35 uV against 2 to 10 uV for the other code windows, and that is what puts bit 0 at 1.024 steps. Starting Cs1's joined top plates at VREFMID did not change it (29 uV). The extraction at ss_hot shows no such thing (1.2 uV).
 
+## Results on the drawn joined plates
+
+The layout with the joined top plates and mirrored routes (doc/notes/layout-common-mode-balance.md) meets every row of the bench at every corner. These are `signoff sim signoff/dsm2.toml offset_cm` at each corner, on the finger-merged extraction of that layout, nominal die.
+
+| corner | offset at 0.3 V (uV) | offset shift at 0.2 / 0.4 V (uV) | summing-node shift at 0.2 / 0.4 V (mV) | worst bit (%) | step (% above nominal) |
+|---|---|---|---|---|---|
+| tt | -41.5 | -12.4 / +11.4 | +2.75 / -2.54 | 1.17 | 1.22 |
+| ss_hot | -41.9 | -9.4 / +7.3 | +2.43 / -2.23 | 1.06 | 1.16 |
+| ss_cold | -32.1 | -12.6 / +9.7 | +2.46 / -2.21 | 1.69 | 1.17 |
+| ff_cold | -27.5 | -12.3 / +10.8 | +3.16 / -2.88 | 1.51 | 1.28 |
+
+The summing nodes still move about 2.5 mV for 0.1 V at the input on the extraction, against 0.1 mV on the schematic. The joined plates carry no common-mode charge, but each Cs1 bottom plate couples about 24 fF of wiring straight to its summing node, and the bottom plates swing between the input and the DAC levels, so that charge follows the input's common mode. The trim units' resets take it out at the rate they hold the summing nodes, which leaves the 2.5 mV. The worst offset shift, 12.6 uV at ss_cold, is half the rows' 25 uV.
+
 ## Cause and fix
 
 With the top plates reset to VREFMID in phase 1, Cs1 takes the input's common mode as charge and puts it on the summing nodes in phase 2, so they move about 52 mV for 0.1 V at the input. The extraction couples sp and sn unequally to the switched top-plate nets, and the offset then moves about 16 uV a millivolt of summing-node common mode. The same die's offset at 0.2 V and 0.4 V was -887 and +802 uV in separate runs against -41 uV at 0.3 V, shifts of -846 and +843 uV, which the bench reproduces within 2 uV.
 
-Joining the top plates to each other in phase 1 leaves no common-mode charge on Cs1, and on the schematic the summing nodes stay within 0.14 mV. The rows stay open on this branch until the first integrator's layout is redrawn with the joined plates.
+Joining the top plates to each other in phase 1 leaves no common-mode charge on Cs1, and on the schematic the summing nodes stay within 0.14 mV. The layout was then redrawn with the joined plates (results above).
 
 ## Bench details
 
