@@ -180,11 +180,23 @@ proc modulator_run::input_common_mode {} {
 # True when the cell netlists hold the first integrator flat, as its extraction is. Under
 # --schematic signoff puts the hand-written integrator1 into the cell netlist too, and that one
 # instantiates its CMFB (cmfb_sc), whose plates go by hierarchical names.
+# The body is scanned line by line: a non-greedy regular expression over the extraction's
+# 170 kB took minutes of Tcl's time in every deck.
 proc modulator_run::extracted_integrator {files} {
     foreach file $files {
-        set text [measure::read_text $file]
-        if {[regexp -nocase {(?:^|\n)\.subckt\s+integrator1\s(.*?)\n\.ends} $text -> body]} {
-            return [expr {![regexp -line -nocase {^x.*\scmfb_sc\s*$} $body]}]
+        set inside 0
+        set hierarchical 0
+        foreach line [split [measure::read_text $file] \n] {
+            if {!$inside} {
+                set inside [regexp -nocase {^\.subckt\s+integrator1\s} $line]
+            } elseif {[regexp -nocase {^\.ends} $line]} {
+                return [expr {!$hierarchical}]
+            } elseif {[regexp -nocase {^[x+].*\scmfb_sc\s*$} $line]} {
+                set hierarchical 1
+            }
+        }
+        if {$inside} {
+            error "integrator1 in $file has no .ends"
         }
     }
     return 0

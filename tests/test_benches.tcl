@@ -473,3 +473,18 @@ test bench_input_common_mode {
         error $message
     }
 }
+
+# FLAT OR HAND-WRITTEN FIRST INTEGRATOR
+
+test deck_extracted_integrator {
+    set folder [file join [scratch_folder] extracted_integrator]
+    set flat [write_file [file join $folder flat.spice] ".subckt integrator1 VDD VSS x1p x1n\nX1 sp x1p sky130_fd_pr__cap_mim_m3_1 l=3.1 w=3.1\n.ends\n.subckt integrator2 a b\nxcmfb a b cm cmfb_sc\n.ends\n"]
+    set written [write_file [file join $folder written.spice] ".subckt integrator1 VDD VSS x1p x1n\nxota sn sp x1p x1n cmc ota_folded1\nxcmfb x1p x1n cmc VCMO vbn\n+ p1 p1b VDD VSS cmfb_sc\n.ends integrator1\n"]
+    set none [write_file [file join $folder none.spice] ".subckt tgate a b en enb VDD VSS\n.ends\n"]
+    set open [write_file [file join $folder open.spice] ".subckt integrator1 VDD VSS x1p x1n\nX1 sp x1p cap\n"]
+    expect_equal [modulator_run::extracted_integrator [list $flat]] 1 "flat extraction"
+    expect_equal [modulator_run::extracted_integrator [list $written]] 0 "hand-written level"
+    expect_equal [modulator_run::extracted_integrator [list $none $flat]] 1 "flat extraction in a later file"
+    expect_equal [modulator_run::extracted_integrator [list $none]] 0 "no first integrator"
+    expect_error {modulator_run::extracted_integrator [list $open]} "*no .ends*"
+}
