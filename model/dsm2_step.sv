@@ -2,27 +2,7 @@
 `timescale 1ns / 1ps
 
 module dsm2_step #(
-    parameter real VREF = 0.6,
-    parameter real A1 = 0.5,
-    parameter real A2 = 0.5,
-    parameter real SWITCHED1 = 0.0,
-    parameter real SWITCHED2 = 0.0,
-    parameter real GAIN1 = 1.0e5,
-    parameter real GAIN2 = 1.0e5,
-    parameter real SETTLE1 = 0.0,
-    parameter real SETTLE2 = 0.0,
-    parameter real OFFSET = 0.0,
-    parameter real STEP = 0.6 / 1536.0,
-    parameter real W0 = 1.0,
-    parameter real W1 = 2.0,
-    parameter real W2 = 4.0,
-    parameter real W3 = 8.0,
-    parameter real W4 = 16.0,
-    parameter real COMPARATOR_OFFSET = 0.0,
-    parameter real X1_LIMIT = 0.9,
-    parameter real X2_LIMIT = 0.9,
-    parameter real NOISE = 0.0,                // unused, as each step runs without noise
-    parameter integer SEED = 1
+`include "dsm2_parameters.svh"
 );
 
     logic       clk = 1'b0;
@@ -33,11 +13,7 @@ module dsm2_step #(
 
     // The instance is never clocked. Its functions are called with the recorded states.
     dsm2_model #(
-        .VREF(VREF), .A1(A1), .A2(A2), .SWITCHED1(SWITCHED1), .SWITCHED2(SWITCHED2),
-        .GAIN1(GAIN1), .GAIN2(GAIN2), .SETTLE1(SETTLE1), .SETTLE2(SETTLE2),
-        .OFFSET(OFFSET), .STEP(STEP), .W0(W0), .W1(W1), .W2(W2), .W3(W3), .W4(W4),
-        .COMPARATOR_OFFSET(COMPARATOR_OFFSET), .X1_LIMIT(X1_LIMIT), .X2_LIMIT(X2_LIMIT),
-        .NOISE(0.0), .SEED(SEED)
+`include "dsm2_overrides.svh"
     ) model (.clk(clk), .rst_n(rst_n), .vin(0.0), .trim(6'b0), .y(y), .x1(x1), .x2(x2));
 
     // STEPS

@@ -15,25 +15,8 @@ namespace eval logic_bench {
 proc logic_bench::read_cases {path} {
     variable columns
     variable rules
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
     set cases {}
-    set number 0
-    foreach line [split [measure::read_text $path] \n] {
-        incr number
-        set line [string trim [lindex [split $line #] 0]]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $columns]} {
-            error "$path line $number: [llength $fields] fields, expected [llength $columns] ($columns)"
-        }
-        set case [dict create]
-        foreach column $columns value $fields {
-            dict set case $column $value
-        }
+    foreach {number case} [measure::read_rows $path $columns] {
         set name [dict get $case name]
         if {![regexp {^[A-Za-z0-9_]+$} $name]} {
             error "$path line $number: case name '$name' is not a plain word"
@@ -147,7 +130,7 @@ proc logic_bench::simulate {folder name top sources {overrides {}}} {
         }
         lappend files $path
     }
-    if {[catch {exec iverilog -g2012 -s $top {*}$overrides -o $image {*}$files 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root model] -s $top {*}$overrides -o $image {*}$files 2>@1} message]} {
         error "iverilog failed on $name: $message"
     }
     if {[catch {exec vvp -n $image 2>@1} output]} {

@@ -581,6 +581,33 @@ proc measure::loop_margin {frequencies gains} {
 
 # NGSPICE LOGS
 
+# Rows of a whitespace-separated table with the given columns, one a line, where # starts a
+# comment. Returns pairs of line number and row dict.
+proc measure::read_rows {path columns} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set rows {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $columns]} {
+            error "$path line $number: [llength $fields] fields, expected [llength $columns] ($columns)"
+        }
+        set row [dict create]
+        foreach column $columns value $fields {
+            dict set row $column $value
+        }
+        lappend rows $number $row
+    }
+    return $rows
+}
+
 proc measure::read_text {path} {
     if {![file isfile $path]} {
         error "$path: no such file"

@@ -654,7 +654,7 @@ proc model_run::simulate {folder name parameters stimulus code cycles} {
     puts -nonewline $channel [top_text $parameters $stimulus $code $cycles $bits_file]
     close $channel
 
-    if {[catch {exec iverilog -g2012 -o $image $top $model_file 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file dirname $model_file] -o $image $top $model_file 2>@1} message]} {
         error "iverilog could not build $name: $message"
     }
     if {[catch {exec vvp -n $image 2>@1} output]} {

@@ -31,25 +31,8 @@ proc one_step::write_states {path steps} {
 
 proc one_step::read_states {path} {
     variable columns
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
     set steps {}
-    set number 0
-    foreach line [split [measure::read_text $path] \n] {
-        incr number
-        set line [string trim [lindex [split $line #] 0]]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $columns]} {
-            error "$path line $number: [llength $fields] fields, expected [llength $columns] ($columns)"
-        }
-        set step [dict create]
-        foreach column $columns value $fields {
-            dict set step $column $value
-        }
+    foreach {number step} [measure::read_rows $path $columns] {
         foreach column {cycle code} {
             if {![string is integer -strict [dict get $step $column]]} {
                 error "$path line $number: $column is '[dict get $step $column]', not an integer"
@@ -108,7 +91,7 @@ proc one_step::predict {folder name parameters steps} {
     set channel [open [file join $folder $name.parameters] w]
     puts $channel [join $record \n]
     close $channel
-    if {[catch {exec iverilog -g2012 -s dsm2_step {*}$overrides -o $image $step_file $model_run::model_file 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file dirname $model_run::model_file] -s dsm2_step {*}$overrides -o $image $step_file $model_run::model_file 2>@1} message]} {
         error "iverilog could not build $name: $message"
     }
     if {[catch {exec vvp -n $image +states=$states +predictions=$predictions 2>@1} output]} {

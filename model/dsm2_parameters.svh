@@ -1,0 +1,21 @@
+    parameter real VREF = 0.6,                 // DAC level, differential (V)
+    parameter real A1 = 0.5,                   // Cs1/Ci1
+    parameter real A2 = 0.5,                   // Cs2/Ci2 = Cr2/Ci2
+    parameter real SWITCHED1 = 0.0,            // other capacitance on the summing node in the
+    parameter real SWITCHED2 = 0.0,            // integration phase only, over Ci
+    parameter real GAIN1 = 1.0e5,              // OTA DC gains (V/V)
+    parameter real GAIN2 = 1.0e5,
+    parameter real SETTLE1 = 0.0,              // part of each step left unsettled
+    parameter real SETTLE2 = 0.0,
+    parameter real OFFSET = 0.0,               // input-referred at code 0 (V)
+    parameter real STEP = 0.6 / 1536.0,        // trim step (V)
+    parameter real W0 = 1.0,                   // trim bit weights (steps)
+    parameter real W1 = 2.0,
+    parameter real W2 = 4.0,
+    parameter real W3 = 8.0,
+    parameter real W4 = 16.0,
+    parameter real COMPARATOR_OFFSET = 0.0,    // at x2 (V)
+    parameter real X1_LIMIT = 0.9,             // differential swing (V)
+    parameter real X2_LIMIT = 0.9,
+    parameter real NOISE = 0.0,                // input-referred rms a sample (V)
+    parameter integer SEED = 1
