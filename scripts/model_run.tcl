@@ -62,8 +62,11 @@ proc model_run::ota_swing {outputs inputs error} {
         }
         incr index
     }
-    if {abs([lindex $outputs $zero]) > 1e-3} {
-        error "no output within 1 mV of zero"
+    # The servo holds the output at its target less the OTA's own offset, so a die's OTA with
+    # mismatch sits some millivolts off zero at the zero target. 50 mV off moves the input by
+    # 50 mV over the OTA's gain, under a hundredth of the 2 mV swing error.
+    if {abs([lindex $outputs $zero]) > 50e-3} {
+        error "no output within 50 mV of zero"
     }
     set offset [lindex $inputs $zero]
 
