@@ -2,7 +2,7 @@
 .include ../spice/modulator.spice
 .include include/bench_sources.spice
 
-* 5 us ramp of supply, vref and ibias, clocks from the end of the ramp, then 30 cycles
+* 5 us ramp of supply, vref and ibias, clocks from the end of the ramp, then 25 cycles
 .param tramp=5u tclk=5u vin=0
 
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
@@ -17,7 +17,7 @@ xdut VDD 0 vinp vinn vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 do
 cdout dout 0 20f
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran 1n 20u 0 2n uic
+.tran 1n 17.5u 0 2n uic
 
 .control
 set wr_singlescale

@@ -57,16 +57,20 @@ The budget counts simulated clock cycles of the first integrator stage and of th
 | deck | runs | cycles a run | cycles before | cycles after |
 |---|---|---|---|---|
 | offset run 1 | 24 points at 27 C, 32 range points | 19 (was 39 and 15) | 1,416 | 1,064 |
+| offset, the search's block run of the stage | 56 points | 1 | none | 56 |
 | offset run 2 | 56 points | 24 | 1,344 | 1,344 |
 | offset_cm | 4 corners, nominal die | 65 | none | 260 |
 | dc run 1 | 4 corners | 19 (was 15) | 60 | 76 |
+| dc, block runs of the stage (search and agreement) | 4 corners | 2 (was 1) | 4 | 8 |
 | dc run 2 | 4 corners | 264 | 1,056 | 1,056 |
+| sndr, block run of the stage | 4 corners | 1 | 4 | 4 |
 | settle | 4 corners | 11 (was 9) | 36 | 44 |
 | settle under the planted slow-phase fault | 4 corners | 11 (was 9) | 36 | 44 |
-| startup | 4 corners | 40 | 160 | 160 |
+| settle in the first integrator's own configuration | 4 corners | 11 (was 9) | 36 | 44 |
+| startup | 4 corners | 35 (was 40) | 160 | 140 |
 | supply | tt | 30 | 30 | 30 |
-| total | | | 4,138 | 4,078 |
+| total | | | 4,182 | 4,170 |
 
-The first integrator's own configuration runs the same settle deck at its 4 corners, 44 cycles (36 before), which brings the totals to 4,174 and 4,122. The loop, noise, comparator and phase-generator benches and the model's block runs simulate no clock cycle of either circuit and are not counted.
+The model's block run of the stage is one cycle of the first integrator stage, and the search now makes one at every offset point, since it runs on the whole model of the point's process. The start-up bench runs 25 cycles after the ramp instead of 30, which still shows both common modes holding for 9 cycles after the slowest start (16 cycles at ss_cold in the CI of f05e756). The loop, noise, comparator and phase-generator benches simulate no clock cycle of either circuit and are not counted. .ci/run counts the cycles from the sign-off's run folders (scripts/cycle_count.tcl) and fails past 4,200.
 
 The offset_cm run took 155 s of ngspice at tt on the extraction of commit 30131fd and 130 to 175 s at the other corners, and 167 to 194 s on the schematic with Cs1's top plates joined, each beside one other run of ours and others' runs on the same machine, about 2 to 3 s a cycle.
