@@ -2,7 +2,7 @@
 
 Beyond the four sign-off corners, each block's shortest bench was run once at the crossings that the operating ranges allow: slow and cold, fast and hot at low supply, and the passives against the transistors. The settle bench also ran at input common modes of 0.2 and 0.4 V at two of them, and the dc bench at tt. The configuration is crossings/crossings.toml and the command is `make crossings`. It is not part of CI.
 
-Every figure comes from the schematic. The crossings configuration gives the first integrator no layout, so these runs simulate its schematic without wiring loads, which the extraction carries in the sign-off. Its settling is therefore 10 to 25 ns faster here than on the extracted netlist at the same corner.
+The figures of the corner table come from the schematic, run before the first integrator was drawn: those runs simulated its schematic without wiring loads, which the extraction carries in the sign-off, so its settling there is 10 to 25 ns faster than on the extracted netlist at the same corner. The common-mode cases below were run again on the extracted first integrator.
 
 ## Corners
 
@@ -34,18 +34,24 @@ The loop benches carry the drawn wiring of the first integrator lumped from its 
 
 ## Input common mode
 
-| corner | input common mode | settle_ns | cm_settle_ns |
-|---|---|---|---|
-| ss_cold | 0.2 V | 147.4 | 150.8 |
-| ss_cold | 0.4 V | 147.3 | 151.1 |
-| ff_hot_low | 0.2 V | 113.9 | 74.2 |
-| ff_hot_low | 0.4 V | 115.9 | 76.8 |
+The common-mode cases were run again on the drawn first integrator with Cs1's top plates joined in phase 1 (commit 0e30667): the finger-merged extraction of its layout, every other block its schematic, under the sign-off's trapezoids with trtol 1 and KLU. Each is `signoff sim crossings/crossings.toml BENCH --corner CORNER`, run once outside CI.
 
-The dc bench at tt ran 15 trim cycles and 264 modulator cycles with each input common mode, long enough for the summing nodes to reach their new common mode:
+| corner | input common mode | settle_ns | cm_settle_ns | settle_top_ns |
+|---|---|---|---|---|
+| ss_cold | 0.2 V | 173.4 | 164.8 | 152.2 |
+| ss_cold | 0.4 V | 173.4 | 164.9 | 152.1 |
+| ff_hot_low | 0.2 V | 158.4 | 81.1 | 174.3 |
+| ff_hot_low | 0.4 V | 158.5 | 82.3 | 174.5 |
 
-| input common mode | error_pct_fs (limit 1) | wrong_decisions | code |
-|---|---|---|---|
-| 0.2 V | 0.0015 | 0 | 0 |
-| 0.4 V | 0.0092 | 0 | 0 |
+The input common mode no longer moves the settling, as the summing nodes stay put. At ff_hot_low the extracted first integrator settles with a time constant of about 20 ns in the last 100 ns of the phase, where the schematic without wiring loads took 114 to 116 ns in the earlier crossings. The same bench on the schematic at ff_hot_low with 0.2 V gave no figure, because the top step started 12.9 mV above its +0.23 V (the post script allows 10 mV), which the bench's input for cycle 9 sets for the extraction.
+
+The dc bench at tt ran its 19-cycle trim run, the search on the model and 264 modulator cycles with each input common mode, on the same extraction:
+
+| input common mode | error_pct_fs (limit 1) | error_internal_pct_fs | wrong_decisions | code | agree_pct_fs | state_x1_pct, state_x2_pct |
+|---|---|---|---|---|---|---|
+| 0.2 V | 0.1454 | 0.0360 | 0 | 0 | 0.0241 | 0.048, 0.048 |
+| 0.4 V | 0.1575 | 0.0228 | 0 | 0 | 0.0000 | 0.033, 0.047 |
+
+The offset's own shift with the input common mode is a row of the sign-off (offset_cm bench, every corner), so it is not repeated here.
 
 No block stopped working or missed a row at these crossings, so no case became a new row. At ff_hot_low the first integrator's output common mode sits 1.0 mV above VCMO at the step (cm_start_mv), held there by the CMFB's charge injection, as at ff_cold.
