@@ -450,9 +450,7 @@ set controls {p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb
     p2d p2db VREFMID TRIMP TRIMN vinp vinn vref}
 set control_base [expr {$vdd_rail + 1.5}]
 proc control_y {net} {
-    global controls control_base vdd_rail
-    # the joined top plates of Cs1 have a short line of their own, under the control buses
-    if {$net eq "tsj"} {return [expr {$vdd_rail + 0.8}]}
+    global controls control_base
     set index [lsearch $controls $net]
     if {$index < 0} {error "no control bus for $net"}
     return [expr {$control_base + 0.7 * $index}]
@@ -575,12 +573,10 @@ proc side_switches {s} {
         lappend list [list tp$bit$s $nf tb$bit$s $posref 0 tpos$bit tposb$bit]
         lappend list [list tn$bit$s $nf tb$bit$s $negref 0 tneg$bit tnegb$bit]
     }
-    # The top-plate switches sit beyond the trim buses' ends, and the phase-1 switch of Cs1 next
-    # to the centre line, where the two sides' switches meet on tsj.
+    # the top-plate switches sit beyond the trim buses' ends
     lappend list [list tt$s 1 tt$s VREFMID 0 p1 p1b] \
         [list tu$s 1 tt$s s$s 1 p2 p2b] \
-        [list su$s 2 ts$s s$s 1 p2 p2b] \
-        [list st$s 2 ts$s tsj 0 p1 p1b]
+        [list su$s 2 ts$s s$s 1 p2 p2b]
     return $list
 }
 
@@ -621,8 +617,64 @@ proc top_trim_buses {} {
 top_trim_buses
 mirrored top_trim_buses
 
-set tsj_y [control_y tsj]
-rect m1 [expr {[column_x 22] + 0.7}] [expr {$tsj_y - 0.175}] [expr {[column_x 23] - 0.7}] [expr {$tsj_y + 0.175}]
+# JOIN SWITCH OF CS1'S TOP PLATES
+
+# The join switch straddles the centre line as two single-finger halves, each the other's mirror
+# image, so that its channel charge splits evenly between tsp and tsn. The outer strips are tsp
+# on the left and tsn on the right. The inner strips cross over to the other side on their own
+# straps, tsn at strap height b and tsp at c, which is the one place where the join is not
+# mirrored.
+proc join_half {name x inner_strap} {
+    global nfet_y pfet_y
+    set pitch 0.48
+    place [device sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0] ${name}_n $x $nfet_y
+    place [device sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 0] ${name}_p $x $pfet_y
+    set outer [expr {$x - $pitch / 2.0}]
+    set inner [expr {$x + $pitch / 2.0}]
+
+    # gates, contacted above and below
+    set en_x [expr {$outer - 0.6}]
+    set enb_x [expr {$outer - 1.2}]
+    foreach y0 [list $nfet_y $pfet_y] reach {1.275 1.32} line [list $en_x $enb_x] {
+        foreach side {-1 1} {
+            set y [expr {$y0 + $side * $reach}]
+            rect m1 [expr {$line - 0.18}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+            via via1 $line $y
+        }
+    }
+    gate_line $en_x [expr {$nfet_y - 1.275}] p1
+    gate_line $enb_x [expr {$pfet_y - 1.32}] p1b
+
+    # strips
+    foreach xj [list $outer $inner] low {0.5 -0.5} high {-0.5 0.5} strap [list 2.0 $inner_strap] {
+        set low [expr {$nfet_y + $low}]
+        set high [expr {$pfet_y + $high}]
+        via via1 $xj $low
+        via via1 $xj $high
+        rect m2 [expr {$xj - 0.13}] $low [expr {$xj + 0.13}] $high
+        via via2 $xj [expr {$nfet_y + $strap}]
+    }
+}
+
+set join_offset 1.5
+draw 0 {join_half stjp [expr {$axis - $join_offset}] 3.0}
+draw 1 {join_half stjn [expr {$axis - $join_offset}] 4.0}
+
+set left_strip [expr {$axis - $join_offset - 0.24}]
+set right_strip [expr {$axis + $join_offset + 0.24}]
+set tsp_x [expr {$axis - 2.7}]
+set tsn_x [expr {$axis + 2.7}]
+foreach height {2.0 3.0 4.0} {set strap($height) [expr {$nfet_y + $height}]}
+rect m3 [expr {$tsp_x - 0.25}] [expr {$strap(2.0) - 0.2}] [expr {$left_strip + 0.25}] [expr {$strap(2.0) + 0.2}]
+rect m3 [expr {$tsp_x - 0.25}] [expr {$strap(4.0) - 0.2}] [expr {$axis + $join_offset - 0.24 + 0.25}] [expr {$strap(4.0) + 0.2}]
+rect m3 [expr {$right_strip - 0.25}] [expr {$strap(2.0) - 0.2}] [expr {$tsn_x + 0.25}] [expr {$strap(2.0) + 0.2}]
+rect m3 [expr {$axis - $join_offset + 0.24 - 0.25}] [expr {$strap(3.0) - 0.2}] [expr {$tsn_x + 0.25}] [expr {$strap(3.0) + 0.2}]
+via via3 $tsp_x $strap(2.0)
+via via3 $tsp_x $strap(4.0)
+via via3 $tsn_x $strap(2.0)
+via via3 $tsn_x $strap(3.0)
+route_down $tsp_x $strap(4.0) tsp
+route_down $tsn_x $strap(3.0) tsn
 
 # wells, taps and control buses across the row
 set row_left [expr {[column_x 0] - 1.0}]

@@ -33,8 +33,9 @@ xsgn bsn VSS  dacp dacpb VDD VSS tgate_x4
 * top plates: joined to each other in phase 1, summing node in phase 2
 * Joined rather than reset to VREFMID, Cs1 takes no common-mode charge from the input, so the
 * summing nodes stay where the trim units' resets hold them at any input common mode.
-xstp tsp tsj p1 p1b VDD VSS tgate_x2
-xstn tsn tsj p1 p1b VDD VSS tgate_x2
+* One switch joins the plates, as its channel charge splits evenly between them whatever its
+* threshold. Two in series with a floating middle turned their mismatch into differential charge.
+xstj tsp tsn p1 p1b VDD VSS tgate_x2
 xsup tsp sp p2 p2b VDD VSS tgate_x2
 xsun tsn sn p2 p2b VDD VSS tgate_x2
 
