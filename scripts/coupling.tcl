@@ -4,14 +4,14 @@ source [file join [file dirname [file normalize [info script]]] merge_extracted.
 namespace eval coupling {
     variable cell integrator1
     variable nets {
-        tsp xnet_tsp tsn xnet_tsn tsj xnet_tsj ttp xnet_xtrim_top_p ttn xnet_xtrim_top_n
+        tsp xnet_tsp tsn xnet_tsn ttp xnet_xtrim_top_p ttn xnet_xtrim_top_n
         bsp xnet_bsp bsn xnet_bsn sp sp sn sn
         tb0p xnet_xtrim_bottom_p0 tb1p xnet_xtrim_bottom_p1 tb2p xnet_xtrim_bottom_p2
         tb3p xnet_xtrim_bottom_p3 tb4p xnet_xtrim_bottom_p4
         tb0n xnet_xtrim_bottom_n0 tb1n xnet_xtrim_bottom_n1 tb2n xnet_xtrim_bottom_n2
         tb3n xnet_xtrim_bottom_n3 tb4n xnet_xtrim_bottom_n4
     }
-    variable switched {tsp tsn tsj ttp ttn}
+    variable switched {tsp tsn ttp ttn}
 }
 
 # READING
@@ -95,8 +95,8 @@ proc coupling::figures {pairs} {
     }
 
     set result [dict create]
-    dict set result cpar_tsp_ff [total $pairs tsp {bsp tsn tsj}]
-    dict set result cpar_tsn_ff [total $pairs tsn {bsn tsp tsj}]
+    dict set result cpar_tsp_ff [total $pairs tsp {bsp tsn}]
+    dict set result cpar_tsn_ff [total $pairs tsn {bsn tsp}]
     dict set result top_plate_imbalance_ff \
         [expr {abs([dict get $result cpar_tsp_ff] - [dict get $result cpar_tsn_ff])}]
 
@@ -128,14 +128,15 @@ proc coupling::figures {pairs} {
 
 proc coupling::table {pairs} {
     variable switched
-    set lines [list [format "%-6s %8s %8s %8s %8s %8s %9s" fF {*}$switched total]]
-    foreach role {tsp tsn tsj ttp ttn sp sn tb0p tb0n tb1p tb1n tb2p tb2n tb3p tb3n tb4p tb4n} {
+    set columns "%-6s[string repeat " %8s" [llength $switched]] %9s"
+    set lines [list [format $columns fF {*}$switched total]]
+    foreach role {tsp tsn ttp ttn sp sn tb0p tb0n tb1p tb1n tb2p tb2n tb3p tb3n tb4p tb4n} {
         set row [list $role]
         foreach top $switched {
             lappend row [expr {$role eq $top ? "-" : [format %.2f [between $pairs $role $top]]}]
         }
         lappend row [format %.2f [total $pairs $role {}]]
-        lappend lines [format "%-6s %8s %8s %8s %8s %8s %9s" {*}$row]
+        lappend lines [format $columns {*}$row]
     }
     return [join $lines \n]
 }

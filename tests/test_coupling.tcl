@@ -54,7 +54,7 @@ proc expect_coupling {found expected} {
 test coupling_known_sums {
     expect_coupling [coupling_figures [coupling_run [coupling_text]]] {
         cpar_tsp_ff 17.5 cpar_tsn_ff 15.9 top_plate_imbalance_ff 1.6
-        summing_sp_ff 7.8 summing_sn_ff 8.1 summing_imbalance_ff 0.3
+        summing_sp_ff 7.7 summing_sn_ff 8.0 summing_imbalance_ff 0.3
         trim_bus_imbalance_ff 0.8
     }
 }
@@ -62,7 +62,7 @@ test coupling_known_sums {
 test coupling_sides_swapped {
     expect_coupling [coupling_figures [coupling_run [coupling_swapped [coupling_text]]]] {
         cpar_tsp_ff 15.9 cpar_tsn_ff 17.5 top_plate_imbalance_ff 1.6
-        summing_sp_ff 8.1 summing_sn_ff 7.8 summing_imbalance_ff 0.3
+        summing_sp_ff 8.0 summing_sn_ff 7.7 summing_imbalance_ff 0.3
         trim_bus_imbalance_ff 0.8
     }
 }
@@ -87,15 +87,15 @@ test coupling_missing_file {
 
 test coupling_garbled_capacitor {
     set text [coupling_text]
-    expect_script_failure [coupling_run [string map {"C8 xnet_tsn VSS 9f" "C8 xnet_tsn VSS 9x"} $text]] "*line 15*not a number*"
-    expect_script_failure [coupling_run [string map {"C8 xnet_tsn VSS 9f" "C8 xnet_tsn VSS"} $text]] "*line 15*cannot read*"
+    expect_script_failure [coupling_run [string map {"C8 xnet_tsn VSS 9f" "C8 xnet_tsn VSS 9x"} $text]] "*line 14*not a number*"
+    expect_script_failure [coupling_run [string map {"C8 xnet_tsn VSS 9f" "C8 xnet_tsn VSS"} $text]] "*line 14*cannot read*"
 }
 
 test coupling_missing_net {
     set lines {}
     foreach line [split [coupling_text] \n] {
-        if {![string match *xnet_tsj* $line]} {lappend lines $line}
+        if {![string match *xnet_xtrim_top_n* $line]} {lappend lines $line}
     }
-    expect_script_failure [coupling_run [join $lines \n]] "*xnet_tsj has no capacitors*"
+    expect_script_failure [coupling_run [join $lines \n]] "*xnet_xtrim_top_n has no capacitors*"
     expect_script_failure [coupling_run [string map {".subckt integrator1" ".subckt integrator2"} [coupling_text]]] "*found 0*"
 }

@@ -10,19 +10,15 @@ C2 VSS xnet_tsp 0.5f
 C3 xnet_tsp sp 5f
 C4 xnet_tsp xnet_bsp 20f
 C5 xnet_tsn xnet_tsp 3f
-C6 xnet_tsp xnet_tsj 2f
 C7 xnet_tsp xnet_xtrim_top_n 1.5e-15
 C8 xnet_tsn VSS 9f
 C9 sn xnet_tsn 5f
 C10 xnet_tsn xnet_bsn 20f
-C11 xnet_tsj xnet_tsn 2f
 C12 xnet_xtrim_top_p xnet_tsn 1.2f
 C13 sp xnet_tsn 0.4f
-C14 sp xnet_tsj 0.1f
 C15 sp xnet_xtrim_top_p 2f
 C16 sp xnet_xtrim_top_n 0.3f
 C17 sn xnet_tsp 0.2f
-C18 sn xnet_tsj 0.1f
 C19 sn xnet_xtrim_top_n 2.5f
 C20 sn xnet_xtrim_top_p 0.3f
 C21 xnet_xtrim_bottom_p0 xnet_xtrim_top_p 1.9f
