@@ -621,9 +621,9 @@ mirrored top_trim_buses
 
 # The join switch straddles the centre line as two single-finger halves, each the other's mirror
 # image, so that its channel charge splits evenly between tsp and tsn. The outer strips are tsp
-# on the left and tsn on the right. The inner strips cross over to the other side on their own
-# straps, tsn at strap height b and tsp at c, which is the one place where the join is not
-# mirrored.
+# on the left and tsn on the right. The inner strips cross over to the other side on straps of
+# their own, 3 um above the nfets for tsn and 4 um for tsp. Those straps, and tsp's metal4 riser
+# being 1 um the longer, are the only parts of the join that are not mirrored.
 proc join_half {name x inner_strap} {
     global nfet_y pfet_y
     set pitch 0.48

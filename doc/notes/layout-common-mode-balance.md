@@ -2,13 +2,13 @@
 
 ## Design
 
-Cs1's top plates are joined to each other in phase 1 on a local net (tsj) instead of being reset to VREFMID. Cs1 then takes no common-mode charge from the input, and the trim units, whose top plates still reset to VREFMID at every code, hold the summing nodes' common mode.
+Cs1's top plates are joined to each other in phase 1 through one transmission gate instead of being reset to VREFMID. Cs1 then takes no common-mode charge from the input, and the trim units, whose top plates still reset to VREFMID at every code, hold the summing nodes' common mode.
 
-With the plates joined, what is left of the input common mode is set by the wiring. By charge conservation on the island of tsp, tsn and tsj, the joined plates sit in phase 1 at
+With the plates joined, what is left of the input common mode is set by the wiring. By charge conservation on the island of tsp and tsn, the joined plates sit in phase 1 at
 
     T = s + (vin_cm - 0.3 V) Cs / (Cs + Cpar)
 
-where s is the summing nodes' level and Cpar is the capacitance of a top-plate net to every net other than its own bottom plate, the other top plate and tsj. Each side's parasitic then brings Cpar (T - s) to its summing node in phase 2, and the difference between the sides is
+where s is the summing nodes' level and Cpar is the capacitance of a top-plate net to every net other than its own bottom plate and the other top plate. Each side's parasitic then brings Cpar (T - s) to its summing node in phase 2, and the difference between the sides is
 
     (vin_cm - 0.3 V) (dCpar Cs - dCs Cpar) / (Cs + Cpar)
 
@@ -25,7 +25,7 @@ The layout script now draws the n side as the p side's mirror image about the ar
 - The right half's units are placed reflected. Their top-plate exits and bottom-plate tracks are mirrored, as are the dummies' ties, the links at the array's edges and the screening lines' ties to the VSS ring.
 - In the top channel each side's buses hold only its own half-columns, so the p and n buses share tracks and meet at the centre line.
 - In the bottom channel the lower p units sit on the right and reach their link on the left. Every bus there has two tracks, one next to the array that collects the side's half-columns and one beyond it that passes to the link. The sides change tracks at the centre line, where one side stays on its own metal and the other crosses on a metal4 bridge. This crossing is the only part of the channels that is not mirrored. The n side takes the bridge on the top plates and the trim buses, and the p side takes it on the summing nodes, as that pairing gave the smallest differences in the extraction.
-- The switch row is mirrored. The four top-plate switches of each side sit at its inner end, beyond the ends of the top channel's trim buses, which stop at their last unit or switch. Cs1's two phase-1 switches are next to the centre line, joined by a short metal1 line on tsj.
+- The switch row is mirrored. The four top-plate switches of each side sit at its inner end, beyond the ends of the top channel's trim buses, which stop at their last unit or switch. Cs1's join switch straddles the centre line as two single-finger halves, each the other's mirror image, with the tsp strips on the p side and the tsn strips on the n side. Only the straps on which the halves' inner strips cross to their own side, and the 1 um by which tsp's metal4 riser is the longer, are not mirrored.
 - The summing nodes and outputs rise into the bottom channel at mirrored points near the centre, and reach their spines on the right along metal3 below the channel.
 - The summing nodes' metal5 buses lie next to the trim band, with the trim top plates' buses beyond Cs1's. A trim bus's coupling to the summing node adds nothing to its bit's weight.
 
@@ -33,17 +33,17 @@ The layout shrank from 131,460 to 126,420 um2, mostly because the top channel no
 
 ## Results
 
-All figures are from Magic's extraction (capacitance only), read by `tclsh scripts/coupling.tcl build/magic/integrator1.spice`. The earlier layout, that of 30131fd, has no net tsj, so it was read with tsj taken as empty. The last three rows are the coupling bench's figures, which signoff/dsm2.toml holds to at most 0.3 fF each.
+All figures are from Magic's extraction (capacitance only), read by `tclsh scripts/coupling.tcl build/magic/integrator1.spice`. The earlier layout, that of 30131fd, and the mirrored layout had a net tsj between two join switches, and their Cpar leaves out the coupling to it. The join is now one switch (doc/notes/top-plate-join-switch.md). The last three rows are the coupling bench's figures, which signoff/dsm2.toml holds to at most 0.3 fF each.
 
-| figure (fF) | earlier layout | mirrored layout |
-|---|---|---|
-| Cpar of tsp | 158.7 | 136.3 |
-| Cpar of tsn | 177.1 | 136.3 |
-| sp to the switched top plates | 112.8 | 75.1 |
-| sn to the switched top plates | 124.9 | 75.1 |
-| top_plate_imbalance_ff | 18.4 | 0.06 |
-| summing_imbalance_ff | 12.0 | 0.01 |
-| trim_bus_imbalance_ff | 1.07 | 0.001 |
+| figure (fF) | earlier layout | mirrored layout | mirrored, one join switch |
+|---|---|---|---|
+| Cpar of tsp | 158.7 | 136.3 | 136.6 |
+| Cpar of tsn | 177.1 | 136.3 | 136.6 |
+| sp to the switched top plates | 112.8 | 75.1 | 75.0 |
+| sn to the switched top plates | 124.9 | 75.1 | 75.0 |
+| top_plate_imbalance_ff | 18.4 | 0.06 | 0.062 |
+| summing_imbalance_ff | 12.0 | 0.01 | 0.011 |
+| trim_bus_imbalance_ff | 1.07 | 0.001 | 0.001 |
 
 The top plates' fringe to their own bottom plates differs by 0.004 fF between the sides, and their couplings to the other side's bottom plates by 0.002 fF.
 
