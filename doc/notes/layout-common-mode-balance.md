@@ -64,3 +64,5 @@ Mirroring put each pair's buses side by side in the bottom channel. The coupling
 - `signoff sim signoff/dsm2.toml loop_int1 --corner tt --out build/sim_loop`, with the new lumped wiring. pm_int1 read 67.6 degrees, against 67.7 in that CI.
 
 The offset's shift with input common mode and the summing nodes' common mode were not simulated here, nor was the noise bench with the new lumped wiring.
+
+With the join as one switch, the layout was checked and extracted again in the same way (DRC clean in KLayout and Magic, netgen matching, the planted fault caught), and the coupling figures are the last column of the table above. The lumped wiring, taken from that extraction in the same way, came out the same to the femtofarad (156 and 157 fF from summing node to output, 276 and 281 fF on sp and sn, 605 and 602 fF on x1p and x1n), so benches/include/int1_wiring.spice was left as it was. `signoff sim signoff/dsm2.toml offset_cm --corner tt --out build/d_cm` on the new extraction read offset shifts of -1.1 and -0.8 uV at 0.2 and 0.4 V and summing-node shifts of +2.75 and -2.53 mV.

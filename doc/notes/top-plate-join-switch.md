@@ -27,3 +27,4 @@ In the layout the switch straddles the centre line as two single-finger halves o
 - `signoff run signoff/integrator1.toml --only drc,lvs,pex`: DRC clean in KLayout and Magic, 471 devices and 57 ports matched.
 - `signoff run signoff/integrator1.toml --only faults`: the planted output-via fault still applies and lvs catches it.
 - `signoff sim signoff/dsm2.toml settle --corner ss_hot --out build/d_settle`, on the extracted first integrator: settle_diff 188.7 ns, settle_cm 147.4 ns and settle_top 197.6 ns, the same as with the two switches to 0.1 ns.
+- `signoff sim signoff/dsm2.toml offset_cm --corner tt --out build/d_cm`, on the extracted first integrator, nominal die. The offset at 0.3 V read -50.4 uV, and it moved -1.1 and -0.8 uV at input common modes of 0.2 and 0.4 V, against -12.4 and +11.4 uV with the two switches. The summing nodes moved +2.75 and -2.53 mV, as before. The trim rows were met (worst bit 1.17%, step 1.22% above nominal).
