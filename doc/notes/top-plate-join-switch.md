@@ -28,3 +28,17 @@ In the layout the switch straddles the centre line as two single-finger halves o
 - `signoff run signoff/integrator1.toml --only faults`: the planted output-via fault still applies and lvs catches it.
 - `signoff sim signoff/dsm2.toml settle --corner ss_hot --out build/d_settle`, on the extracted first integrator: settle_diff 188.7 ns, settle_cm 147.4 ns and settle_top 197.6 ns, the same as with the two switches to 0.1 ns.
 - `signoff sim signoff/dsm2.toml offset_cm --corner tt --out build/d_cm`, on the extracted first integrator, nominal die. The offset at 0.3 V read -50.4 uV, and it moved -1.1 and -0.8 uV at input common modes of 0.2 and 0.4 V, against -12.4 and +11.4 uV with the two switches. The summing nodes moved +2.75 and -2.53 mV, as before. The trim rows were met (worst bit 1.17%, step 1.22% above nominal).
+- `signoff sim signoff/dsm2.toml offset --corner tt --samples 8 --at temp=27 --at vdd=1.8 -j 1 --out build/d_offset`, on the extracted first integrator. The offset rows were met, with the worst untrimmed die at 3.21 mV and the worst trimmed one at 0.215 mV. The offset at code 0 and after trim of each die were as follows.
+
+| die | offset0_mv | after_mv |
+|---|---|---|
+| sample 1 | 1.985 | 0.040 |
+| sample 2 | 0.248 | 0.152 |
+| sample 3 | -2.527 | 0.176 |
+| sample 4 | 2.525 | 0.215 |
+| sample 5 | -1.730 | 0.164 |
+| sample 6 | 0.963 | 0.204 |
+| sample 7 | 3.214 | 0.046 |
+| sample 8 | -1.337 | 0.160 |
+
+The schematic's offset bench was not run again with the single switch, and the offset bench was not run at the other corners.
