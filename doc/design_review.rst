@@ -168,7 +168,7 @@ bench or test that covers it.
      - Input common mode 0.2 or 0.4 V on the extracted first integrator: the summing nodes sit
        about 57 mV from VREFMID, and sp and sn see 112.8 and 124.9 fF to the switched top-plate
        nets. Nominal die at tt, code 0: -887 uV at 0.2 V, -41 uV at 0.3 V, +802 uV at 0.4 V.
-     - Cs1's top plates are joined to each other in phase 1 instead of reset to VREFMID, so Cs1
+     - Cs1's top plates are joined to each other through one switch in phase 1 instead of reset to VREFMID, so Cs1
        takes no common-mode charge and the trim units' resets hold the summing nodes. The top-plate
        routes are mirrored so that the two top-plate nets carry equal parasitics.
      - offset_cm bench at every corner on the extracted first integrator (offset and summing-node

@@ -55,7 +55,7 @@ Mirroring put each pair's buses side by side in the bottom channel. The coupling
 
 ## What was run
 
-- `make layout` and `make build/extracted/integrator1_merged.spice`, then `signoff run signoff/integrator1.toml --only drc,lvs,pex`. DRC is clean in KLayout and Magic, and netgen matches the layout to the schematic with tsj.
+- `make layout` and `make build/extracted/integrator1_merged.spice`, then `signoff run signoff/integrator1.toml --only drc,lvs,pex`. DRC was clean in KLayout and Magic, and netgen matched that layout to the schematic with tsj. The single join switch was checked the same way (doc/notes/top-plate-join-switch.md).
 - `signoff run signoff/integrator1.toml --only faults`, in which lvs catches the planted output-via fault.
 - `signoff sim signoff/dsm2.toml coupling --corner tt`, for the figures above, and `tclsh tests/run.tcl`.
 - `signoff sim signoff/dsm2.toml offset --corner tt --samples 0 --at temp=27 --at vdd=1.8 --out build/sim_offset`, on the extracted first integrator, for the nominal die's bit weights. It read 1.007, 1.996, 3.980, 8.094 and 15.92 steps, a step of 0.394 mV, a fit residual of 5.0 uV and a trimmed offset of 44 uV at code 0.
