@@ -17,7 +17,7 @@ pepsigma is a second-order, single-bit, switched-capacitor delta-sigma modulator
                       └─────── DAC: y VREF ────────┘
 ```
 
-The first integrator is drawn in Magic and is the only drawn block. Cs1 (48 units a side), Ci1 (96 units) and the 31 trim units a side are all made from one 3.1 um MIM unit of 21.1 fF, so the trim step follows Cs1 over the capacitor corners.
+The first integrator is drawn in Magic and is the only drawn block. Its layout is drawn as p/n mirror images, and Cs1's two top plates are joined by one switch in phase 1, so that the input's common mode puts no charge on the summing nodes. Cs1 (48 units a side), Ci1 (96 units) and the 31 trim units a side are all made from one 3.1 um MIM unit of 21.1 fF, so the trim step follows Cs1 over the capacitor corners.
 
 ![Layout of the first integrator](integrator1_layout.png)
 
@@ -85,7 +85,7 @@ The trim array injects charge at the first integrator's summing nodes in phase 2
 
 The code is found once at 27 C and 1.8 V with both inputs held at 0.3 V, and must be stored by the chip. We find it in two stages:
 
-1. A trim run at 27 C fits the drift of x1 over short windows at code 0, +31 and -31, which gives the die's offset at code 0, the step and both ends of the range. The offset bench runs the same trim run at every point of a die and the dc bench at every corner. Both then run the search below in Icarus on the real-number model with that run's offset and step and nominal bit weights, and apply the code it settles on, so every point of a die takes one code. The weight of every bit is measured on the nominal die at each corner (offset_cm bench).
+1. A trim run at 27 C fits the drift of x1 over short windows at code 0, +31 and -31, which gives the die's offset at code 0, the step and both ends of the range. The offset bench runs the same trim run at every point of a die and the dc bench at every corner. Both then run the search below in Icarus on the real-number model of the process corner's block runs at 27 C and 1.8 V, with that run's offset and step and nominal bit weights, and apply the code it settles on, so every point of a die takes one code. The weight of every bit is measured on the nominal die at each corner (offset_cm bench).
 2. On silicon the successive-approximation search (rtl/trim_sar.sv, described in the note *Trim search*) finds the code from dout alone. It runs on the modulator's clock and raises `done` after exactly 57,806 cycles (28.9 ms at 2 MHz).
 
 | port of trim_sar | direction | function |
@@ -114,34 +114,49 @@ The table gives each row of the sign-off configurations at each corner, with the
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst margin | first integrator | run |
 |---|---|---|---|---|---|---|---|---|
-| dc_typical (% FS) | at most 1 | 0.0113 |  |  |  | 0.9887 | extracted | CI |
-| dc_corners (% FS) | at most 1 | 0.0113 | 0.0482 | 0.0191 | 0.0072 | 0.9518 | extracted | CI |
+| dc_typical (% FS) | at most 1 | 0.1453 |  |  |  | 0.8547 | extracted | CI |
+| dc_corners (% FS) | at most 1 | 0.1453 | 0.1090 | 0.1575 | 0.1938 | 0.8062 | extracted | CI |
 | dc_wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI |
-| model_agreement (% FS) | at most 0.3 | 0.0121 | 0.0241 | 0.0000 | 0.0241 | 0.2759 | model against extracted | CI |
-| settle_diff (ns) | at most 200 | 140.3 | 184.7 | 170.3 | 109.9 | 15.3 | extracted | CI |
-| settle_cm (ns) | at most 200 | 91.3 | 146.8 | 163.7 | 56.1 | 36.3 | extracted | CI |
-| settle_extracted (ns), integrator1 configuration | at most 200 | 140.3 | 184.7 | 170.3 | 109.9 | 15.3 | extracted | pending (tool), the settle bench of the integrator1 configuration in CI |
-| pm_int1 (deg) | at least 55 | 67.7 | 66.8 | 66.3 | 68.3 | 11.3 | schematic pieces, extracted wiring lumped | CI |
+| model_agreement (% FS) | at most 0.3 | 0.0121 | 0.0362 | 0.0000 | 0.0121 | 0.2638 | model against extracted | CI |
+| model_state_x1 (%) | at most 2 | 0.038 | 0.028 | 0.015 | 0.048 | 1.952 | model against extracted | CI |
+| model_state_x2 (%) | at most 2 | 0.047 | 0.085 | 0.080 | 0.078 | 1.915 | model against extracted | CI |
+| model_comparator (decisions) | 0 | 0 | 0 | 0 | 0 | 0 | model against extracted | CI |
+| settle_diff (ns) | at most 200 | 145.4 | 188.7 | 173.4 | 114.3 | 11.3 | extracted | CI |
+| settle_cm (ns) | at most 200 | 91.6 | 147.4 | 164.8 | 57.5 | 35.2 | extracted | CI |
+| settle_top (ns) | at most 200 | 146.1 | 197.6 | 152.2 | 115.7 | 2.4 | extracted | CI |
+| settle_extracted (ns), integrator1 configuration | at most 200 | 145.4 | 188.7 | 173.4 | 114.3 | 11.3 | extracted | pending (tool), the settle bench of the integrator1 configuration in CI |
+| pm_int1 (deg) | at least 55 | 67.6 | 66.8 | 66.3 | 68.2 | 11.3 | schematic pieces, extracted wiring lumped | CI |
 | pm_int2 (deg) | at least 55 | 70.7 | 70.1 | 69.7 | 71.1 | 14.7 | not in the bench | CI |
 | startup (cycles) | at most 20 | 14 | 15 | 16 | 14 | 4 | extracted | CI |
-| offset_trimmed (mV), worst of 8 dice | at most 0.3 | 0.179 | 0.186 |  | 0.185 | 0.114 | extracted | CI |
-| offset_untrimmed (mV), stretch, worst of 8 dice | at most 12 | 3.90 | 3.83 |  | 4.01 | 7.99 | extracted | CI |
-| offset_range (mV), 27 C trim, -40 and 125 C, 1.62 and 1.98 V, worst of 32 | at most 1.5 | 0.176 |  |  |  | 1.324 | extracted | CI |
-| supply_typical (uA) | at most 500 | 357.2 |  |  |  | 142.8 | extracted | CI |
+| offset_trimmed (mV), worst of 8 dice | at most 0.3 | 0.215 | 0.212 |  | 0.226 | 0.074 | extracted | CI |
+| offset_untrimmed (mV), stretch, worst of 8 dice | at most 12 | 3.21 | 3.16 |  | 3.31 | 8.69 | extracted | CI |
+| offset_range (mV), 27 C trim, -40 and 125 C, 1.62 and 1.98 V, worst of 32 | at most 1.5 | 0.211 |  |  |  | 1.289 | extracted | CI |
+| offset_cm02_shift (uV), nominal die | -25 to 25 | -1.08 | 0.58 | -1.33 | -1.24 | 23.67 | extracted | CI |
+| offset_cm04_shift (uV), nominal die | -25 to 25 | -0.80 | -0.74 | -0.43 | 0.41 | 24.20 | extracted | CI |
+| sum_cm02_shift (mV) | -5 to 5 | 2.75 | 2.42 | 2.43 | 3.15 | 1.85 | extracted | CI |
+| sum_cm04_shift (mV) | -5 to 5 | -2.53 | -2.21 | -2.20 | -2.86 | 2.14 | extracted | CI |
+| trim_bit_weights (%), nominal die | at most 3 | 1.17 | 1.08 | 1.11 | 1.55 | 1.45 | extracted | CI |
+| trim_step (%), nominal die | -2 to 2 | 1.22 | 1.17 | 1.18 | 1.30 | 0.70 | extracted | CI |
+| trim_range_pos (mV) | at least 12 | 12.21 | 12.21 | 12.21 | 12.22 | 0.21 | extracted | CI |
+| trim_range_neg (mV) | at least 12 | 12.22 | 12.22 | 12.21 | 12.22 | 0.21 | extracted | CI |
+| top_plate_imbalance (fF) | at most 0.3 | 0.062 | 0.062 | 0.062 | 0.062 | 0.238 | extraction | CI |
+| summing_imbalance (fF) | at most 0.3 | 0.011 | 0.011 | 0.011 | 0.011 | 0.289 | extraction | CI |
+| trim_bus_imbalance (fF) | at most 0.3 | 0.001 | 0.001 | 0.001 | 0.001 | 0.299 | extraction | CI |
+| supply_typical (uA) | at most 500 | 357.1 |  |  |  | 142.9 | extracted | CI |
 | noise_inband (uVrms), stretch, estimate | at most 25 | 30.3 | 32.8 | 26.9 | 28.0 | missed by 7.8 | schematic pieces, extracted wiring lumped | CI, pending |
-| sndr_model (dB), stretch | at least 85 | 75.95 | 75.17 | 76.71 | 76.62 | missed by 9.8 | model | CI, pending |
+| sndr_model (dB), stretch | at least 85 | 75.74 | 75.19 | 76.83 | 76.56 | missed by 9.81 | model | CI, pending |
 | logic_bench (failures) | 0 | 0 |  |  |  | 0 | model and RTL | CI |
 | logic_reset (unknown outputs) | 0 | 0 |  |  |  | 0 | RTL | CI |
 | logic_route (violations) | 0 | 0 |  |  |  | 0 | routed logic | CI |
-| logic_setup (ns, slow and fast) | at least 0 | 5.56 |  |  |  | 5.56 | routed logic | CI |
+| logic_setup (ns, slow and fast) | at least 0 | 6.69 |  |  |  | 6.69 | routed logic | CI |
 | logic_hold (ns, slow and fast) | at least 0 | 0.09 |  |  |  | 0.09 | routed logic | CI |
-| phase_delay_p1_fall (ns) | 3 to 8 | 5.16 | 6.70 | 6.46 | 4.00 | 1.00 | not in the bench | CI |
+| phase_delay_p1_fall (ns) | 3 to 8 | 5.17 | 6.72 | 6.46 | 4.01 | 1.01 | not in the bench | CI |
 | phase_delay_p1_rise (ns) | 3 to 8 | 4.83 | 6.22 | 6.01 | 3.70 | 0.70 | not in the bench | CI |
 | phase_delay_p2_fall (ns) | 3 to 8 | 4.96 | 6.39 | 6.11 | 3.87 | 0.87 | not in the bench | CI |
 | phase_delay_p2_rise (ns) | 3 to 8 | 4.72 | 6.07 | 5.82 | 3.63 | 0.63 | not in the bench | CI |
 | phase_gap_p1d_p2 (ns) | at least 5 | 16.7 | 15.2 | 15.3 | 17.8 | 10.2 | not in the bench | CI |
-| phase_gap_p2d_p1 (ns) | at least 5 | 16.9 | 15.6 | 15.6 | 18.0 | 10.6 | not in the bench | CI |
-| phase_edge_p1d (ns) | at most 1 | 0.38 | 0.54 | 0.44 | 0.29 | 0.46 | not in the bench | CI |
+| phase_gap_p2d_p1 (ns) | at least 5 | 16.9 | 15.5 | 15.6 | 17.9 | 10.5 | not in the bench | CI |
+| phase_edge_p1d (ns) | at most 1 | 0.38 | 0.54 | 0.45 | 0.29 | 0.46 | not in the bench | CI |
 | phase_edge_p2d (ns) | at most 1 | 0.33 | 0.47 | 0.38 | 0.26 | 0.53 | not in the bench | CI |
 | comparator_wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | not in the bench | CI |
 | comparator_offset (mV), nominal die | -30 to 30 | 0.0 | 0.0 | 0.0 | 0.0 | 30.0 | not in the bench | CI |
@@ -149,21 +164,19 @@ The table gives each row of the sign-off configurations at each corner, with the
 | comparator_hysteresis (mV) | -2 to 2 | 1 | 1 | 1 | 1 | 1 | not in the bench | CI |
 | comparator_kickback (mV) | at most 20 | 10.66 | 9.02 | 9.55 | 12.73 | 7.27 | not in the bench | CI |
 
-Every figure comes from the sign-off in CI of commit f05e756 (.ci/run in a fresh clone), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason.
-
-In that CI the dc rows were scaled by vref_i inside the macro, which leaves out the ladder's own load on the reference. The dc bench now scales them by the bench's 0.6 V source and prints the earlier figure as error_internal_pct_fs. At tt it gives 0.1696% and 0.0113% of full scale on the same bitstream (dc at tt, extracted first integrator, run by hand), and the other corners have not been run again. The same run gives the model's one-step rows, which step the model once from each transistor state: model_state_x1 0.0274% and model_state_x2 0.0429% (at most 2%), and model_comparator 0 decisions (at most 0), model against extracted.
+Every figure comes from the sign-off in CI of commit fa5482c (.ci/run in a fresh clone beside the shared folder), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason. The dc rows take the error against the bench's 0.6 V source, so the ladder's own load on the reference counts; the figure against vref inside the macro is printed beside it by the bench (error_internal_pct_fs, 0.0355% FS at tt). The model's one-step rows step the model once from each transistor state of the dc run's 256 averaged cycles, and the model's comparator is checked on the transistor's x2 at each decision.
 
 signoff labels every row "met on the schematic", because the blocks other than the first integrator have no layout. "extracted" means that the first integrator is Magic's extraction (capacitance only, fingers merged) and every other block is its schematic with estimated wire loads. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis. offset_trimmed is not run at ss_cold, whose process is trimmed at ss_hot's 27 C point. The pending rows, with their reasons, are in signoff/pending.
 
 ## Plots
 
-The plots are made by `make plots`, which runs the two benches below once outside CI. scripts/plot.tcl takes the plotted columns out of each bench's data, and gnuplot draws them with the scripts in scripts/plots. The two settling plots were drawn that way from a settle run at ss_hot on the circuit of commit b12790d. The two loop plots are from the circuit of commit b4995a9 and were drawn by the earlier Tcl plot script, as the loop bench has not been run again for them.
+The plots are made by `make plots`, which runs the two benches below once outside CI. scripts/plot.tcl takes the plotted columns out of each bench's data, and gnuplot draws them with the scripts in scripts/plots. All four were drawn that way by `make plots` on the circuit of commit ad47836, whose first integrator joined Cs1's top plates through two switches in series; the single join switch that followed gave the same settle figures at ss_hot to 0.1 ns in the CI of fa5482c (188.7, 147.4 and 197.6 ns) and the same pm_int1 at tt (67.6 deg).
 
-The first integrator's settling at its slowest corner comes from `signoff sim signoff/dsm2.toml settle --corner ss_hot` on the extracted first integrator, the bench and corner of the worst settle_diff figure. The waveform shows the idle cycles and the two full steps of 0.6 V, and the second plot shows how far x1 is from its settled value during the last phase 2, against the 0.6 mV band (0.1% of a full step).
+The first integrator's settling at its slowest corner comes from `signoff sim signoff/dsm2.toml settle --corner ss_hot` on the extracted first integrator, the bench and corner of the worst settle_diff figure. The waveform shows the idle cycles and the two full steps of 0.6 V, and the second plot shows how far x1 is from its settled value during the phase 2 of the full step down, against the 0.6 mV band (0.1% of a full step).
 
 ![x1 after full steps, extracted first integrator, ss_hot](settle_worst.png)
 
-![Settling error of the last full step, extracted first integrator, ss_hot](settle_error_worst.png)
+![Settling error of the full step down, extracted first integrator, ss_hot](settle_error_worst.png)
 
 OTA1's loop gain in the first integrator comes from `signoff sim signoff/dsm2.toml loop_int1 --corner tt`, with the first integrator built from its schematic pieces and the extracted wiring lumped beside them. The loop gain keeps the feedforward path through Ci1. At tt phase 1 (holding) has the larger feedback factor and the higher crossover, and it sets pm_int1. Below about 10 kHz both curves follow the bench's own DC path, which holds the operating point and is open at the frequencies of interest.
 

@@ -17,16 +17,18 @@ The joined-plate schematic at every corner (`--corner tt,ss_hot,ss_cold,ff_cold 
 
 ## Results on the drawn joined plates
 
-The layout with the joined top plates and mirrored routes (doc/notes/layout-common-mode-balance.md) meets every row of the bench at every corner. These are `signoff sim signoff/dsm2.toml offset_cm` at each corner, on the finger-merged extraction of that layout, nominal die.
+The layout with the joined top plates and mirrored routes (doc/notes/layout-common-mode-balance.md) meets every row of the bench at every corner. The first figures below are from the CI of fa5482c, whose plates are joined by one switch (doc/notes/top-plate-join-switch.md), on the finger-merged extraction, nominal die.
 
-| corner | offset at 0.3 V (uV) | offset shift at 0.2 / 0.4 V (uV) | summing-node shift at 0.2 / 0.4 V (mV) | worst bit (%) | step (% above nominal) |
-|---|---|---|---|---|---|
-| tt | -41.5 | -12.4 / +11.4 | +2.75 / -2.54 | 1.17 | 1.22 |
-| ss_hot | -41.9 | -9.4 / +7.3 | +2.43 / -2.23 | 1.06 | 1.16 |
-| ss_cold | -32.1 | -12.6 / +9.7 | +2.46 / -2.21 | 1.69 | 1.17 |
-| ff_cold | -27.5 | -12.3 / +10.8 | +3.16 / -2.88 | 1.51 | 1.28 |
+| corner | offset shift at 0.2 / 0.4 V (uV) | summing-node shift at 0.2 / 0.4 V (mV) | worst bit (%) | step (% above nominal) |
+|---|---|---|---|---|
+| tt | -1.08 / -0.80 | +2.75 / -2.53 | 1.17 | 1.22 |
+| ss_hot | +0.58 / -0.74 | +2.42 / -2.21 | 1.08 | 1.17 |
+| ss_cold | -1.33 / -0.43 | +2.43 / -2.20 | 1.11 | 1.18 |
+| ff_cold | -1.24 / +0.41 | +3.15 / -2.86 | 1.55 | 1.30 |
 
-The summing nodes still move about 2.5 mV for 0.1 V at the input on the extraction, against 0.1 mV on the schematic. The joined plates carry no common-mode charge, but each Cs1 bottom plate couples about 24 fF of wiring straight to its summing node, and the bottom plates swing between the input and the DAC levels, so that charge follows the input's common mode. The trim units' resets take it out at the rate they hold the summing nodes, which leaves the 2.5 mV. The worst offset shift, 12.6 uV at ss_cold, is half the rows' 25 uV.
+With the two series switches that joined the plates at first, the same bench (`signoff sim signoff/dsm2.toml offset_cm` at each corner, commit 0e30667) read offset shifts of -12.6 to +11.4 uV, within the rows, with the same summing-node shifts. The floating node between the two switches carried charge that followed the input's common mode, and the single switch took that out as well.
+
+The summing nodes still move about 2.5 mV for 0.1 V at the input on the extraction, against 0.1 mV on the schematic. The joined plates carry no common-mode charge, but each Cs1 bottom plate couples about 24.6 fF of wiring straight to its summing node, and the bottom plates swing between the input and the DAC levels, so that charge follows the input's common mode. The trim units' resets take it out at the rate they hold the summing nodes, which leaves the 2.5 mV. It is equal on both sides, so the offset does not follow it.
 
 ## Cause and fix
 
