@@ -1,6 +1,6 @@
 # OTA block run on a die with mismatch
 
-The trim search now runs on the whole model of the point's process, so the offset bench makes the model's block runs inside each mismatch sample. Its first run at tt stopped at sample 1 of every point with "OTA2: no output within 1 mV of zero".
+The trim search now runs on the whole model of the point's process, so the offset bench makes the model's block runs inside each mismatch sample. Its first run at tt (two samples) stopped on sample 1 with "OTA2: no output within 1 mV of zero", seen at the 125 C points.
 
 The OTA block run (model_run::ota_run) holds each OTA's differential output at a set of targets with a servo whose error has a gain of one at DC, so the output settles at the target less the OTA's own input offset. On the nominal die that is within microvolts of the target, and the swing measurement took the output nearest zero only within 1 mV. Sample 1's OTA2 has an offset of 4.2 mV, so its output at the zero target sat at -4.2 mV and no point qualified.
 
