@@ -62,11 +62,8 @@ proc model_run::ota_swing {outputs inputs error} {
         }
         incr index
     }
-    # The servo holds the output at its target less the OTA's own offset, so a die's OTA with
-    # mismatch sits some millivolts off zero at the zero target. 50 mV off moves the input by
-    # 50 mV over the OTA's gain, under a hundredth of the 2 mV swing error.
-    if {abs([lindex $outputs $zero]) > 50e-3} {
-        error "no output within 50 mV of zero"
+    if {abs([lindex $outputs $zero]) > 1e-3} {
+        error "no output within 1 mV of zero"
     }
     set offset [lindex $inputs $zero]
 
@@ -276,25 +273,32 @@ proc model_run::ota_run {point} {
         "vxn inn sdn dc 0 ac 0.5 180" \
         ".ends output_servo" "" \
         "* OTAS" \
-        "vtarget target 0 0" \
-        "xs1 i1p i1n x1p x1n VREFMID target output_servo" \
+        "vtarget1 target1 0 0" \
+        "vtarget2 target2 0 0" \
+        "xs1 i1p i1n x1p x1n VREFMID target1 output_servo" \
         "xota1 i1p i1n x1p x1n cmc1 vbp vbpc vbnc vbn VDD 0 ota_folded1" \
         "xcm1 cmc1 x1p x1n VCMO vbn servo_cm" \
-        "xs2 i2p i2n x2p x2n VREFMID target output_servo" \
+        "xs2 i2p i2n x2p x2n VREFMID target2 output_servo" \
         "xota2 i2p i2n x2p x2n cmc2 vbp vbpc vbnc vbn VDD 0 ota_folded2" \
         "xcm2 cmc2 x2p x2n VCMO vbn servo_cm" \
         ".nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9 v(i1p)=0.3 v(i1n)=0.3 v(i2p)=0.3 v(i2n)=0.3" "" \
         ".control"
+    set point_lines [list "op" \
+                         "let output1 = v(x1p) - v(x1n)" \
+                         "let input1 = v(i1p) - v(i1n)" \
+                         "let output2 = v(x2p) - v(x2n)" \
+                         "let input2 = v(i2p) - v(i2n)"]
     foreach target $ota_targets {
-        lappend lines "alter vtarget dc = $target" \
-            "op" \
-            "let output1 = v(x1p) - v(x1n)" \
-            "let input1 = v(i1p) - v(i1n)" \
-            "let output2 = v(x2p) - v(x2n)" \
-            "let input2 = v(i2p) - v(i2n)" \
+        lappend lines "alter vtarget1 dc = $target" "alter vtarget2 dc = $target" {*}$point_lines \
             "echo ota_point $target \$&output1 \$&input1 \$&output2 \$&input2"
     }
-    lappend lines "alter vtarget dc = 0" \
+    # The servo holds each output at its target less the OTA's own offset, so the zero point is
+    # run again with each target at the input that the zero target needed, which brings the
+    # output within the offset over the gain of zero on a die with mismatch.
+    lappend lines "alter vtarget1 dc = 0" "alter vtarget2 dc = 0" "op" \
+        "let null1 = v(i1p) - v(i1n)" "let null2 = v(i2p) - v(i2n)" \
+        "alter vtarget1 dc = \$&null1" "alter vtarget2 dc = \$&null2" {*}$point_lines \
+        "echo ota_zero \$&output1 \$&input1 \$&output2 \$&input2" \
         "ac lin 1 1 1" \
         "let gain1 = mag(v(x1p) - v(x1n))" \
         "let gain2 = mag(v(x2p) - v(x2n))" \
@@ -320,6 +324,14 @@ proc model_run::ota_run {point} {
     }
     if {$targets ne [join $ota_targets]} {
         error "model_ota printed operating points at '$targets', not at '$ota_targets'"
+    }
+    set zero [lsearch -exact $ota_targets 0]
+    if {![regexp -line {^ota_zero\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $log -> output(1) input(1) output(2) input(2)]} {
+        error "model_ota printed no nulled zero point"
+    }
+    foreach stage {1 2} {
+        set outputs($stage) [lreplace $outputs($stage) $zero $zero $output($stage)]
+        set inputs($stage) [lreplace $inputs($stage) $zero $zero $input($stage)]
     }
     if {![regexp -line {^ota_gain\s+(\S+)\s+(\S+)\s*$} $log -> gains(1) gains(2)]} {
         error "model_ota printed no small-signal gains"
