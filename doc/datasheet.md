@@ -164,13 +164,13 @@ The table gives each row of the sign-off configurations at each corner, with the
 | comparator_hysteresis (mV) | -2 to 2 | 1 | 1 | 1 | 1 | 1 | not in the bench | CI |
 | comparator_kickback (mV) | at most 20 | 10.66 | 9.02 | 9.55 | 12.73 | 7.27 | not in the bench | CI |
 
-Every figure comes from the sign-off in CI of commit fa5482c (.ci/run in a fresh clone beside the shared folder), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason. The dc rows take the error against the bench's 0.6 V source, so the ladder's own load on the reference counts; the figure against vref inside the macro is printed beside it by the bench (error_internal_pct_fs, 0.0355% FS at tt). The model's one-step rows step the model once from each transistor state of the dc run's 256 averaged cycles, and the model's comparator is checked on the transistor's x2 at each decision.
+Every figure comes from the sign-off in CI of commit 12781b5 (.ci/run in a fresh clone beside the shared folder), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason. The dc rows take the error against the bench's 0.6 V source, so the ladder's own load on the reference counts; the figure against vref inside the macro is printed beside it by the bench (error_internal_pct_fs, 0.0355% FS at tt). The model's one-step rows step the model once from each transistor state of the dc run's 256 averaged cycles, and the model's comparator is checked on the transistor's x2 at each decision.
 
 signoff labels every row "met on the schematic", because the blocks other than the first integrator have no layout. "extracted" means that the first integrator is Magic's extraction (capacitance only, fingers merged) and every other block is its schematic with estimated wire loads. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis. offset_trimmed is not run at ss_cold, whose process is trimmed at ss_hot's 27 C point. The pending rows, with their reasons, are in signoff/pending.
 
 ## Plots
 
-The plots are made by `make plots`, which runs the two benches below once outside CI. scripts/plot.tcl takes the plotted columns out of each bench's data, and gnuplot draws them with the scripts in scripts/plots. All four were drawn that way by `make plots` on the circuit of commit ad47836, whose first integrator joined Cs1's top plates through two switches in series; the single join switch that followed gave the same settle figures at ss_hot to 0.1 ns in the CI of fa5482c (188.7, 147.4 and 197.6 ns) and the same pm_int1 at tt (67.6 deg).
+The plots are made by `make plots`, which runs the two benches below once outside CI. scripts/plot.tcl takes the plotted columns out of each bench's data, and gnuplot draws them with the scripts in scripts/plots. All four were drawn that way by `make plots` on the circuit of commit ad47836, whose first integrator joined Cs1's top plates through two switches in series; the single join switch that followed gave the same settle figures at ss_hot to 0.1 ns in the CI of 12781b5 (188.7, 147.4 and 197.6 ns) and the same pm_int1 at tt (67.6 deg).
 
 The first integrator's settling at its slowest corner comes from `signoff sim signoff/dsm2.toml settle --corner ss_hot` on the extracted first integrator, the bench and corner of the worst settle_diff figure. The waveform shows the idle cycles and the two full steps of 0.6 V, and the second plot shows how far x1 is from its settled value during the phase 2 of the full step down, against the 0.6 mV band (0.1% of a full step).
 

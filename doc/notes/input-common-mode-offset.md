@@ -17,7 +17,7 @@ The joined-plate schematic at every corner (`--corner tt,ss_hot,ss_cold,ff_cold 
 
 ## Results on the drawn joined plates
 
-The layout with the joined top plates and mirrored routes (doc/notes/layout-common-mode-balance.md) meets every row of the bench at every corner. The first figures below are from the CI of fa5482c, whose plates are joined by one switch (doc/notes/top-plate-join-switch.md), on the finger-merged extraction, nominal die.
+The layout with the joined top plates and mirrored routes (doc/notes/layout-common-mode-balance.md) meets every row of the bench at every corner. The figures below are from the CI of 12781b5, whose plates are joined by one switch (doc/notes/top-plate-join-switch.md), on the finger-merged extraction, nominal die.
 
 | corner | offset shift at 0.2 / 0.4 V (uV) | summing-node shift at 0.2 / 0.4 V (mV) | worst bit (%) | step (% above nominal) |
 |---|---|---|---|---|
