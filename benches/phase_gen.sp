@@ -5,7 +5,8 @@
 .include include/bench_sources.spice
 
 vdd VDD 0 {vdd}
-xsrc vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 bench_sources
+xsrc vref ibias trim5 trim4 trim3 trim2 trim1 trim0 bench_sources
+xclk phi1 phi2 bench_phases
 
 * DUT
 

@@ -5,7 +5,8 @@
 .param vin=0.3
 
 vdd VDD 0 {vdd}
-xsrc vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 bench_sources
+xsrc vref ibias trim5 trim4 trim3 trim2 trim1 trim0 bench_sources
+xclk phi1 phi2 bench_phases
 * inputs through 1 kOhm about 0.3 V
 vsp vips 0 {0.3 + vin/2}
 rip vips vinp 1k

@@ -251,6 +251,16 @@ proc measure::settle_time {times values start stop tolerance} {
     return [expr {$exit - $start}]
 }
 
+# Largest less smallest value over [start, stop], the window's ends interpolated
+proc measure::peak_to_peak {times values start stop} {
+    check_waveform $times $values
+    if {!($stop > $start)} {
+        error "window ends at $stop, before its start $start"
+    }
+    lassign [window $times $values $start $stop] - window_values
+    return [expr {[tcl::mathfunc::max {*}$window_values] - [tcl::mathfunc::min {*}$window_values]}]
+}
+
 # BITSTREAM AVERAGE
 
 # Latch levels are turned into bits of -1 and +1 here, once. A level

@@ -94,3 +94,28 @@ test settle_garbled_waveform {
     expect_error {measure::settle_time {0 1e-9 2e-9} {0 1} 0 2e-9 1e-3} "*3 times and 2 values*"
     expect_error {measure::settle_time {0 1e-9 2e-9} {0 1 1} 2e-9 1e-9 1e-3} "*before its start*"
 }
+
+# PEAK TO PEAK
+
+# A ramp of 1 V/us read over 100 ns is 100 mV, the window's ends interpolated, and a spike
+# inside the window counts whichever way it points
+test peak_to_peak_ramp {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend times [expr {$k * 10e-9}]
+        lappend values [expr {$k * 10e-3}]
+    }
+    expect_near [measure::peak_to_peak $times $values 305e-9 405e-9] 0.1 1e-12 "ramp over 100 ns"
+    lset values 35 0.0
+    expect_near [measure::peak_to_peak $times $values 305e-9 405e-9] 0.405 1e-12 "with a dip to zero"
+    lset values 35 0.35
+    lset values 36 2.0
+    expect_near [measure::peak_to_peak $times $values 305e-9 405e-9] [expr {2.0 - 0.305}] 1e-12 "with a spike to 2 V"
+}
+
+test peak_to_peak_failures {
+    expect_error {measure::peak_to_peak {0 1e-9 2e-9} {0 1 1} 2e-9 1e-9} "*before its start*"
+    expect_error {measure::peak_to_peak {0 1e-9 2e-9} {0 nan 1} 0 2e-9} "*not a finite number*"
+    expect_error {measure::peak_to_peak {0 1e-9 2e-9} {0 1 1} 0 3e-9} "*outside the waveform*"
+}

@@ -4,7 +4,7 @@
 * lead of their final levels (0: from nothing); tclk is the first rising edge of phi1.
 .param tramp=1n lead=0 tclk=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 
-.subckt bench_sources vref ibias phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt bench_sources vref ibias trim5 trim4 trim3 trim2 trim1 trim0
 
 * bench supply for ibias and the logic levels
 vbs vbs 0 pwl(0 {lead*vdd} {tramp} {vdd})
@@ -17,12 +17,6 @@ rrs vrs vref 100
 ibs vbs ibias pwl(0 {lead*10u} {tramp} 10u)
 rbs vbs ibias 10meg
 cbs vbs ibias 1p
-
-* 2 MHz phases, 2 ns edges, 20 ns between one phase fully low and the other rising
-vp1 p1s 0 pulse(0 {vdd} {tclk} 2n 2n 226n 500n)
-rp1 p1s phi1 100
-vp2 p2s 0 pulse(0 {vdd} {tclk + 250n} 2n 2n 226n 500n)
-rp2 p2s phi2 100
 
 * trim code pins
 vt5 t5s 0 {b5*vdd}
@@ -38,3 +32,11 @@ rt1 t1s trim1 1k
 vt0 t0s 0 {b0*vdd}
 rt0 t0s trim0 1k
 .ends bench_sources
+
+* 2 MHz phases, 2 ns edges, 20 ns between one phase fully low and the other rising
+.subckt bench_phases phi1 phi2
+vp1 p1s 0 pulse(0 {vdd} {tclk} 2n 2n 226n 500n)
+rp1 p1s phi1 100
+vp2 p2s 0 pulse(0 {vdd} {tclk + 250n} 2n 2n 226n 500n)
+rp2 p2s phi2 100
+.ends bench_phases
