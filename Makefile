@@ -163,14 +163,15 @@ $(LOOP_RUN)/loop_p1.dat $(LOOP_RUN)/loop_p2.dat &: benches/loop_int1.sp $(wildca
 	@test -s $(LOOP_RUN)/loop_p1.dat -a -s $(LOOP_RUN)/loop_p2.dat || { echo "loop_int1 left no loop data"; exit 1; }
 
 doc/settle_worst.png: $(SETTLE_RUN)/settle.dat scripts/plot.tcl scripts/plots/settle_worst.gp $(GNUPLOT_STYLE)
-	$(COLUMNS) $< --x time --y x1d --from 3.2e-6 --x-scale 1e6 > build/plots/x1d.txt
+	$(COLUMNS) $< --x time --y x1d --x-scale 1e6 > build/plots/x1d.txt
 	gnuplot -e "data='build/plots/x1d.txt'; out='$@'" scripts/plots/settle_worst.gp || { rm -f $@; exit 1; }
 
-# The measured phase 2 runs from p2 rising through 10% of its swing (4.252 us) to p2 falling
-# through 90% (4.480 us) at ss_hot, as settle_post.tcl takes it. Retime both if the bench changes.
+# The bottom step, the slowest at ss_hot, runs from p2 rising through 10% of its swing (4.752 us)
+# to 5 ns before p2 falls through 90% (5.475 us), as settle_post.tcl takes it. Retime both if the
+# bench changes.
 doc/settle_error_worst.png: $(SETTLE_RUN)/settle.dat scripts/plot.tcl scripts/plots/settle_error_worst.gp $(GNUPLOT_STYLE)
-	$(COLUMNS) $< --x time --y x1d --form error --from 4.25198e-6 --to 4.48004e-6 \
-	  --x-origin 4.25198e-6 --x-scale 1e9 --y-scale 1e3 > build/plots/settle_error.txt
+	$(COLUMNS) $< --x time --y x1d --form error --from 4.75197e-6 --to 5.47504e-6 \
+	  --x-origin 4.75197e-6 --x-scale 1e9 --y-scale 1e3 > build/plots/settle_error.txt
 	gnuplot -e "data='build/plots/settle_error.txt'; out='$@'" scripts/plots/settle_error_worst.gp || { rm -f $@; exit 1; }
 
 doc/loop_gain_int1.png doc/loop_phase_int1.png: doc/loop_%_int1.png: $(LOOP_RUN)/loop_p1.dat $(LOOP_RUN)/loop_p2.dat \

@@ -8,8 +8,8 @@ and S2, which were checked against the circuit here. The first circuit was then 
 comparator and modulator run on decks made from the project's own, which gave T1 to T7, repaired in
 the circuit and benches. The drawn and extracted first integrator was reviewed in turn, with
 short runs of the project's own stage deck and window fit, which gave U1 to U6, and a reading of
-their repair by hand and with the loop's difference equations gave V1 to V5. Each row names the
-bench or test that covers it.
+their repair by hand and with the loop's difference equations gave V1 to V5. A later reading of
+the settle bench's waveforms gave W1. Each row names the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ bench or test that covers it.
      - Shorted inputs with a 20-cycle window whose bits sum to +-2. With the nominal a1 VREF, a 0.33%
        vref drop and 60 dB of OTA gain give up to 0.31 mV of false offset.
      - The offset is the ratio of the fitted a1 Voff to the fitted a1 VREF over the same window, times
-       the vref at the pin. OTA1 gain of 70 dB or more at ss_hot.
+       the vref at the pin. OTA1's gain is 66.5 dB or more, and the fit takes its leak.
      - measurement tests of the offset fit (bit sums 0 and +-2, gain errors, both orders, and
        OTA1's finite gain as a leak shared by the windows of a run)
    * - R4
@@ -243,3 +243,9 @@ bench or test that covers it.
        move bit 0 past the bench's 3% gate.
      - The coupling table holds every trim bus against every top-plate net.
      - coupling bench; bit rows of the offset_cm bench on the nominal die
+   * - W1
+     - serious
+     - At ss_hot, full steps to x1's ends push OTA1's cascodes out of saturation. Settling read at
+       the phase's end hid 219.6 ns.
+     - Steps held to their final value. Wider cascodes and sinks, biases moved.
+     - settle rows, every corner, extracted

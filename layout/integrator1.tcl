@@ -811,10 +811,10 @@ mos_row psource sky130_fd_pr__pfet_01v8 22.5 3 2 $y \
     [list D {*}[pattern {A B B A} 2] {*}[pattern T 10] {*}[pattern {A B B A} 2] D] \
     {A {topp vbp VDD} B {topn vbp VDD} T {tail vbp VDD} D {VDD VDD VDD}} VDD
 
-# PMOS cascodes: 8 units of 2 x 22.5/1.5 a side
+# PMOS cascodes: 16 units of 2 x 22.5/1.5 a side
 set y [next_row 22.5 5 2]
 mos_row pcascode sky130_fd_pr__pfet_01v8 22.5 1.5 2 $y \
-    [list D {*}[pattern {A B B A} 4] D] \
+    [list D {*}[pattern {A B B A} 8] D] \
     {A {x1p vbpc topp} B {x1n vbpc topn} D {VDD VDD VDD}} VDD
 
 # NMOS cascodes: 8 units of 2 x 9/1.5 a side
@@ -823,14 +823,14 @@ mos_row ncascode sky130_fd_pr__nfet_01v8 9 1.5 2 $y \
     [list D {*}[pattern {A B B A} 4] D] \
     {A {x1p vbnc foldp} B {x1n vbnc foldn} D {VSS VSS VSS}} VSS
 
-# folding sinks: 10 units of 2 x 11.25/3 a side on cmctrl, 6 units of 11.25/3 a side on vbn
+# folding sinks: 10 units of 2 x 11.25/3 a side on cmctrl, 10 units of 2 x 18.5/3 a side on vbn
 set y [next_row 11.25 3 2]
 mos_row csink sky130_fd_pr__nfet_01v8 11.25 3 2 $y \
     [list D {*}[pattern {A B B A} 5] D] \
     {A {foldp cmc VSS} B {foldn cmc VSS} D {VSS VSS VSS}} VSS
-set y [next_row 11.25 3 2]
-mos_row fsink sky130_fd_pr__nfet_01v8 11.25 3 1 $y \
-    [list D {*}[pattern {A B B A} 3] D] \
+set y [next_row 18.5 3 2]
+mos_row fsink sky130_fd_pr__nfet_01v8 18.5 3 2 $y \
+    [list D {*}[pattern {A B B A} 5] D] \
     {A {foldp vbn VSS} B {foldn vbn VSS} D {VSS VSS VSS}} VSS
 
 # CMFB SWITCHES

@@ -17,10 +17,10 @@ T {10 uA for the vbn replica} 2510 -740 0 0 0.18 0.18 {}
 T {cascode at the OTA cascode density} 770 -620 0 0 0.18 0.18 {}
 T {gives the replica the OTA source Vsd} 770 -602 0 0 0.18 0.18 {}
 T {narrow diode: vbpc sits one cascode Vsg} 1310 -740 0 0 0.18 0.18 {}
-T {plus 0.2 to 0.3 V below VDD} 1310 -722 0 0 0.18 0.18 {}
-T {narrow diode: folding nodes near 0.23 V at tt} 1910 -290 0 0 0.18 0.18 {}
+T {plus 0.15 to 0.23 V below VDD} 1310 -722 0 0 0.18 0.18 {}
+T {narrow diode: folding nodes 0.14 to 0.2 V} 1910 -290 0 0 0.18 0.18 {}
 T {cascode at the OTA cascode density} 2570 -410 0 0 0.18 0.18 {}
-T {replica of the folding sinks, 2.25 um/uA} 2510 -290 0 0 0.18 0.18 {}
+T {replica of the folding sinks, 4.5 um/uA} 2510 -290 0 0 0.18 0.18 {}
 T {its Vds equals the folding node, so vbn} 2510 -272 0 0 0.18 0.18 {}
 T {balances the OTA currents} 2510 -254 0 0 0.18 0.18 {}
 N -120 -800 600 -800 {}
@@ -101,13 +101,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 1180 -260 0 0 {name=MN2 L=2 W=4 nf=1 mult=1 model
 C {sky130_fd_pr/pfet_01v8.sym} 580 -720 0 0 {name=MPREP L=3 W=45 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 -720 0 0 {name=MPV L=3 W=45 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 -720 0 0 {name=MPE L=3 W=45 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 580 -600 0 0 {name=MPREPC L=1 W=30 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -600 0 0 {name=MPREPC L=1.5 W=90 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 -600 0 0 {name=MPVC L=1 W=30 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 -600 0 0 {name=MPEC L=1 W=30 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -720 0 0 {name=MPCB L=1 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 -260 0 0 {name=MNCB L=1 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 -400 0 0 {name=MNREPC L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 -260 0 0 {name=MNREP L=3 W=22.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -720 0 0 {name=MPCB L=1 W=3.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -260 0 0 {name=MNCB L=1 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 -400 0 0 {name=MNREPC L=1.5 W=18 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 -260 0 0 {name=MNREP L=3 W=45 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -600 2 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 -600 2 0 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2520 -600 2 0 {name=l3 sig_type=std_logic lab=VDD}

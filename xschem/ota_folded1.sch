@@ -14,15 +14,17 @@ T {W L = 100 um2 gives 1.5 mV offset sigma, gate 0.34 pF} 610 -350 0 0 0.2 0.2 {
 T {L = 1 um for ro at the folding node, body on the tail} 610 -330 0 0 0.2 0.2 {}
 T {80 uA, same unit as the tail} 1800 -580 0 0 0.2 0.2 {}
 T {L = 3 um keeps its offset share near 0.3 mV} 1800 -560 0 0 0.2 0.2 {}
-T {80 uA, weak inversion: saturated down to 0.1 V} 1800 -460 0 0 0.2 0.2 {}
-T {L = 1.5 um, with the n cascode's, gives back} 1800 -440 0 0 0.2 0.2 {}
-T {most of the gain that the larger sinks take} 1800 -420 0 0 0.2 0.2 {}
-T {80 uA, weak inversion: output low limit near 0.3 V} 1800 -340 0 0 0.2 0.2 {}
-T {fixed 30 uA of the 130 uA sink, on vbn} 1800 -160 0 0 0.2 0.2 {}
-T {CMFB share of the sink, 100 uA} 960 -180 0 0 0.2 0.2 {}
-T {2.25 um/uA at L = 3 um like the vbn replica} 960 -160 0 0 0.2 0.2 {}
-T {sink 1.3 times the tail, so a full step} 960 -140 0 0 0.2 0.2 {}
-T {never starves the cascode} 960 -120 0 0 0.2 0.2 {}
+T {80 uA, 6 squares/uA: saturated down to 0.1 V at ss_hot} 1800 -460 0 0 0.2 0.2 {}
+T {topp 0.23 V below VDD at ss_hot leaves it 60 mV} 1800 -440 0 0 0.2 0.2 {}
+T {in hand with x1 at +0.85 V} 1800 -420 0 0 0.2 0.2 {}
+T {80 uA: 70 mV in hand with x1 at -0.85 V, ss_hot} 1800 -340 0 0 0.2 0.2 {}
+T {fixed 82.2 uA on vbn: the 2.2 over 80 carries the tail's} 1800 -160 0 0 0.2 0.2 {}
+T {excess over its replica, whose Vsd is about 0.6 V lower} 1800 -140 0 0 0.2 0.2 {}
+T {CMFB share of the sink, 50 uA, so cmctrl's gate load} 960 -200 0 0 0.2 0.2 {}
+T {stays 675 um2 a side and the refresh keeps its ratio} 960 -180 0 0 0.2 0.2 {}
+T {4.5 um/uA at L = 3 um like the vbn replica, so} 960 -160 0 0 0.2 0.2 {}
+T {the fold node needs only 0.2 V at ss_hot} 960 -140 0 0 0.2 0.2 {}
+T {sink 1.3 times the tail: a full step never starves it} 960 -120 0 0 0.2 0.2 {}
 N 800 -590 800 -560 {}
 N 800 -530 800 -480 {}
 N 580 -480 580 -450 {}
@@ -99,17 +101,17 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -420 0 1 {name=M2 L=1 W=100 nf=10 mult=1
 C {devices/lab_wire.sym} 700 -480 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 700 -560 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -560 0 1 {name=MPP L=3 W=360 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -440 0 1 {name=MPCP L=1.5 W=360 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -440 0 1 {name=MPCP L=1.5 W=720 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -320 0 1 {name=MNCP L=1.5 W=144 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -140 0 1 {name=MSFP L=3 W=67.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -140 0 1 {name=MSFP L=3 W=370 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -140 0 1 {name=MSCP L=3 W=225 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 20 -500 0 0 {name=l3 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 140 -440 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 140 -320 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MPN L=3 W=360 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MPCN L=1.5 W=360 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MPCN L=1.5 W=720 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=MNCN L=1.5 W=144 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MSFN L=3 W=67.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MSFN L=3 W=370 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MSCN L=3 W=225 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 1580 -500 2 0 {name=l6 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 1460 -440 0 0 {name=l7 sig_type=std_logic lab=VDD}

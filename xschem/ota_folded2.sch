@@ -14,8 +14,8 @@ T {offset is shaped by the first integrator, so the pair is small} 610 -350 0 0 
 T {10 uA, same unit as the tail} 1800 -580 0 0 0.2 0.2 {}
 T {10 uA, same density as OTA1 and the replica} 1800 -460 0 0 0.2 0.2 {}
 T {10 uA, same density as OTA1 and the replica} 1800 -340 0 0 0.2 0.2 {}
-T {fixed quarter of the 20 uA sink, on vbn} 1800 -160 0 0 0.2 0.2 {}
-T {CMFB share of the sink, 15 uA} 960 -180 0 0 0.2 0.2 {}
+T {fixed 12.9 uA of the 20 uA sink, on vbn, with the tail's excess} 1800 -160 0 0 0.2 0.2 {}
+T {CMFB share of the sink, 7.5 uA} 960 -180 0 0 0.2 0.2 {}
 N 800 -590 800 -560 {}
 N 800 -530 800 -480 {}
 N 580 -480 580 -450 {}
@@ -92,17 +92,17 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -420 0 1 {name=M2 L=1 W=20 nf=2 mult=1 m
 C {devices/lab_wire.sym} 700 -480 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 700 -560 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -560 0 1 {name=MPP L=3 W=45 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -440 0 1 {name=MPCP L=1 W=30 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -440 0 1 {name=MPCP L=1 W=60 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -320 0 1 {name=MNCP L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -140 0 1 {name=MSFP L=3 W=11.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -140 0 1 {name=MSFP L=3 W=58.25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -140 0 1 {name=MSCP L=3 W=33.75 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 20 -500 0 0 {name=l3 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 140 -440 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 140 -320 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MPN L=3 W=45 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MPCN L=1 W=30 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MPCN L=1 W=60 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=MNCN L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MSFN L=3 W=11.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MSFN L=3 W=58.25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MSCN L=3 W=33.75 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 1580 -500 2 0 {name=l6 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 1460 -440 0 0 {name=l7 sig_type=std_logic lab=VDD}

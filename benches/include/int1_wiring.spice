@@ -8,6 +8,6 @@ cfp sp x1p 156f
 cfn sn x1n 157f
 cwsp sp 0 276f
 cwsn sn 0 281f
-cwop x1p 0 605f
-cwon x1n 0 602f
+cwop x1p 0 668f
+cwon x1n 0 663f
 .ends int1_wiring

@@ -1,10 +1,11 @@
 # gnuplot -e "data='ERROR.txt'; out='PLOT.png'" scripts/plots/settle_error_worst.gp
 load "scripts/plots/style.gp"
 
-set title "Settling of the full step down, extracted, ss_hot" noenhanced
+set title "Settling of the full step to the bottom of the swing, extracted, ss_hot" noenhanced
 set xlabel "time from phase 2 (ns)"
-set ylabel "distance from the settled x1 (mV)"
+set ylabel "distance from the final x1 (mV)"
 set logscale y
+set xrange [0:400]
 set yrange [0.01:1000]
 set format y "10^{%L}"
 

@@ -20,3 +20,7 @@ No row measures the drop itself, though the dc bench's modulator runs with it. I
 ## Pulse count at ss_cold
 
 At ss_cold p2 dips about 0.18 V below ground as phase 1 falls and comes back over the 10% level some 20 ns before it rises, so it crosses that level twice a cycle. The post script takes each phase-2 pulse from the last rise before its fall, as it took the last pulse before, and picks the measured pulses by their count from the start of the file (--pulse 8 and --top-pulse 10).
+
+## Held phases
+
+These figures were read against x1 at the end of the 228 ns phase, which at ss_hot is still 0.4 to 0.6 mV short of the final value on the steps to the ends of the swing. The bench now runs the top step, a centre step from +0.3 to -0.3 V and a bottom step from -0.23 to -0.83 V, each in a phase 2 held through the next slot, and the post script takes x1 at the end of that phase only where it moves less than 10 uV over the last 100 ns. The top step then read 218.2 ns at ss_hot on the same extraction, and the bottom step 219.6 ns, which led to the OTA1 repair in doc/notes/ota1-cascode-headroom.md. The centre step repeats y, so its slot before aims short of +0.3 V by the phase-1 drop.
