@@ -2,7 +2,7 @@
 
 Beyond the four sign-off corners, each block's shortest bench was run once at the crossings that the operating ranges allow: slow and cold, fast and hot at low supply, and the passives against the transistors. The settle bench also ran at input common modes of 0.2 and 0.4 V at two of them, and the dc bench at tt. The configuration is crossings/crossings.toml and the command is `make crossings`. It is not part of CI.
 
-The figures of the corner table come from the schematic, run before the first integrator was drawn: those runs simulated its schematic without wiring loads, which the extraction carries in the sign-off, so its settling there is 10 to 25 ns faster than on the extracted netlist at the same corner. The common-mode cases below were run again on the extracted first integrator.
+Every figure below is from `make crossings` on the circuit of commit b0b5b38, run once outside CI: the finger-merged extraction of the first integrator, every other block its schematic, under the sign-off's trapezoids with trtol 1 and KLU. The loop benches carry the drawn wiring of the first integrator lumped from its extraction.
 
 ## Corners
 
@@ -17,41 +17,40 @@ The figures of the corner table come from the schematic, run before the first in
 
 | bench and figure | limit | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high |
 |---|---|---|---|---|---|
-| settle_ns | at most 200 | 147.4 | 114.5 | 120.9 | 108.7 |
-| cm_settle_ns | at most 200 | 151.0 | 75.5 | 105.5 | 65.6 |
-| loop_int1 pm_deg | at least 55 | 66.5 | 69.1 | 69.0 | 66.6 |
-| loop_int1 cm_pm_deg | at least 45 | 72.5 | 77.4 | 73.5 | 77.1 |
-| loop_int2 pm_deg | at least 55 | 69.7 | 71.5 | 71.5 | 69.8 |
-| loop_int2 cm_pm_deg | at least 45 | 77.7 | 75.1 | 74.0 | 76.1 |
-| startup start_cycles | at most 20 | 15 | 14 | 14 | 13 |
+| settle_ns, worst full step | at most 200 | 174.5 | 164.7 | 164.0 | 138.6 |
+| settle_top_ns, settle_bottom_ns | at most 200 | 151.6, 152.2 | 164.0, 164.7 | 162.4, 164.0 | 138.2, 138.6 |
+| cm_settle_ns | at most 200 | 185.1 | 146.2 | 165.1 | 118.3 |
+| loop_int1 pm_deg | at least 55 | 64.4 | 66.7 | 66.8 | 64.3 |
+| loop_int1 cm_pm_deg | at least 45 | 69.5 | 78.1 | 75.7 | 77.4 |
+| loop_int2 pm_deg | at least 55 | 66.7 | 68.0 | 68.0 | 66.8 |
+| loop_int2 cm_pm_deg | at least 45 | 72.6 | 73.2 | 71.9 | 73.7 |
+| startup start_cycles | at most 20 | 16 | 15 | 15 | 15 |
 | comparator wrong_decisions | 0 | 0 | 0 | 0 | 0 |
-| comparator kickback_mv | at most 20 | 9.5 | 11.3 | 11.3 | 10.2 |
-| phase_gen delays (ns) | 3 to 8 | 5.8 to 6.4 | 3.7 to 4.3 | 3.6 to 4.3 | 6.2 to 6.5 |
+| comparator kickback_mv | at most 20 | 9.6 | 11.3 | 11.3 | 10.2 |
+| phase_gen delays (ns) | 3 to 8 | 5.8 to 6.5 | 3.7 to 4.3 | 3.6 to 4.4 | 6.2 to 6.5 |
 | phase_gen gaps (ns) | at least 5 | 15.3 | 17.7 | 17.6 | 15.3 |
-| supply idd_ua | at most 500 at tt | 351.9 | 364.2 | 350.7 | 357.6 |
-
-The loop benches carry the drawn wiring of the first integrator lumped from its extraction.
+| supply idd_ua | at most 500 at tt | 346.0 | 369.6 | 355.9 | 365.1 |
 
 ## Input common mode
 
-The common-mode cases were run again on the drawn first integrator with Cs1's top plates joined in phase 1 (commit 0e30667): the finger-merged extraction of its layout, every other block its schematic, under the sign-off's trapezoids with trtol 1 and KLU. Each is `signoff sim crossings/crossings.toml BENCH --corner CORNER`, run once outside CI.
+The settle bench ran at input common modes of 0.2 and 0.4 V at two of the crossings.
 
-| corner | input common mode | settle_ns | cm_settle_ns | settle_top_ns |
-|---|---|---|---|---|
-| ss_cold | 0.2 V | 173.4 | 164.8 | 152.2 |
-| ss_cold | 0.4 V | 173.4 | 164.9 | 152.1 |
-| ff_hot_low | 0.2 V | 158.4 | 81.1 | 174.3 |
-| ff_hot_low | 0.4 V | 158.5 | 82.3 | 174.5 |
+| corner | input common mode | settle_ns | cm_settle_ns | settle_top_ns | settle_bottom_ns |
+|---|---|---|---|---|---|
+| ss_cold | 0.2 V | 174.4 | 184.8 | 151.6 | 152.2 |
+| ss_cold | 0.4 V | 174.5 | 185.4 | 151.5 | 152.2 |
+| ff_hot_low | 0.2 V | 164.6 | 145.5 | 163.9 | 164.6 |
+| ff_hot_low | 0.4 V | 164.7 | 145.5 | 164.1 | 164.7 |
 
-The input common mode no longer moves the settling, as the summing nodes stay put. At ff_hot_low the extracted first integrator settles with a time constant of about 20 ns in the last 100 ns of the phase, where the schematic without wiring loads took 114 to 116 ns in the earlier crossings. The same bench on the schematic at ff_hot_low with 0.2 V gave no figure, because the top step started 12.9 mV above its +0.23 V (the post script allows 10 mV), which the bench's input for cycle 9 sets for the extraction.
+The input common mode does not move the settling, as the summing nodes stay put. At ff_hot_low the steps to the ends of x1's swing are the slowest, 7 to 8 ns behind the centre step (156.9 ns).
 
-The dc bench at tt ran its 19-cycle trim run, the search on the model and 264 modulator cycles with each input common mode, on the same extraction:
+The dc bench at tt ran its 19-cycle trim run, the search on the model and 264 modulator cycles with each input common mode:
 
 | input common mode | error_pct_fs (limit 1) | error_internal_pct_fs | wrong_decisions | code | agree_pct_fs | state_x1_pct, state_x2_pct |
 |---|---|---|---|---|---|---|
-| 0.2 V | 0.1454 | 0.0360 | 0 | 0 | 0.0241 | 0.048, 0.048 |
-| 0.4 V | 0.1575 | 0.0228 | 0 | 0 | 0.0000 | 0.033, 0.047 |
+| 0.2 V | 0.1575 | 0.0240 | 0 | 0 | 0.0000 | 0.055, 0.043 |
+| 0.4 V | 0.1575 | 0.0228 | 0 | 0 | 0.0121 | 0.038, 0.042 |
 
 The offset's own shift with the input common mode is a row of the sign-off (offset_cm bench, every corner), so it is not repeated here.
 
-No block stopped working or missed a row at these crossings, so no case became a new row. At ff_hot_low the first integrator's output common mode sits 1.0 mV above VCMO at the step (cm_start_mv), held there by the CMFB's charge injection, as at ff_cold.
+No block stopped working or missed a row at these crossings, so no case became a new row. At ff_hot_low the first integrator's output common mode sits 5.2 mV above VCMO at the measured steps (cm_start_mv), against 4.2 mV at ff_cold in the sign-off and 1.5 to 2.1 mV at the other corners. The start-up row holds it within 10 mV of VCMO, and it reads 15 cycles there.

@@ -66,7 +66,7 @@ The sign-off corners are the following, with mismatch added where a row asks for
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-At half scale (0.3 V, the input of the dc rows) x1 peaks at about 0.83 V and x2 at 0.64 V differential, inside the OTAs' 0.9 V linear range. Above 0.7 of full scale the integrators can clip softly. No transistor bench drives the input beyond half scale.
+At half scale (0.3 V, the input of the dc rows) x1 peaks at about 0.83 V and x2 at 0.64 V differential, inside the OTAs' linear ranges, which are smallest at ss_hot: 1.05 V differential for OTA1 and 1.08 V for OTA2, where the input needs 2 mV more than at zero output (the model's block runs in CI). OTA1's cascodes keep 60 mV or more of saturation with x1 at +-0.85 V at every corner, in an operating-point sweep of OTA1 alone (doc/notes/ota1-cascode-headroom.md). Above 0.7 of full scale the integrators can clip softly. No transistor bench drives the input beyond half scale.
 
 ## Operation
 
@@ -114,37 +114,38 @@ The table gives each row of the sign-off configurations at each corner, with the
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst margin | first integrator | run |
 |---|---|---|---|---|---|---|---|---|
-| dc_typical (% FS) | at most 1 | 0.1453 |  |  |  | 0.8547 | extracted | CI |
-| dc_corners (% FS) | at most 1 | 0.1453 | 0.1090 | 0.1575 | 0.1938 | 0.8062 | extracted | CI |
+| dc_typical (% FS) | at most 1 | 0.1575 |  |  |  | 0.8425 | extracted | CI |
+| dc_corners (% FS) | at most 1 | 0.1575 | 0.1090 | 0.1211 | 0.1696 | 0.8304 | extracted | CI |
 | dc_wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI |
-| model_agreement (% FS) | at most 0.3 | 0.0121 | 0.0362 | 0.0000 | 0.0121 | 0.2638 | model against extracted | CI |
-| model_state_x1 (%) | at most 2 | 0.038 | 0.028 | 0.015 | 0.048 | 1.952 | model against extracted | CI |
-| model_state_x2 (%) | at most 2 | 0.047 | 0.085 | 0.080 | 0.078 | 1.915 | model against extracted | CI |
+| model_agreement (% FS) | at most 0.3 | 0.0241 | 0.0362 | 0.0121 | 0.0121 | 0.2638 | model against extracted | CI |
+| model_state_x1 (%) | at most 2 | 0.041 | 0.023 | 0.019 | 0.049 | 1.951 | model against extracted | CI |
+| model_state_x2 (%) | at most 2 | 0.042 | 0.080 | 0.078 | 0.081 | 1.919 | model against extracted | CI |
 | model_comparator (decisions) | 0 | 0 | 0 | 0 | 0 | 0 | model against extracted | CI |
-| settle_diff (ns) | at most 200 | 145.4 | 188.7 | 173.4 | 114.3 | 11.3 | extracted | CI |
-| settle_cm (ns) | at most 200 | 91.6 | 147.4 | 164.8 | 57.5 | 35.2 | extracted | CI |
-| settle_top (ns) | at most 200 | 146.1 | 197.6 | 152.2 | 115.7 | 2.4 | extracted | CI |
-| settle_extracted (ns), integrator1 configuration | at most 200 | 145.4 | 188.7 | 173.4 | 114.3 | 11.3 | extracted | pending (tool), the settle bench of the integrator1 configuration in CI |
-| pm_int1 (deg) | at least 55 | 67.6 | 66.8 | 66.3 | 68.2 | 11.3 | schematic pieces, extracted wiring lumped | CI |
-| pm_int2 (deg) | at least 55 | 70.7 | 70.1 | 69.7 | 71.1 | 14.7 | not in the bench | CI |
+| settle_diff (ns), worst full step | at most 200 | 146.8 | 195.5 | 174.5 | 114.7 | 4.5 | extracted | CI |
+| settle_cm (ns) | at most 200 | 130.7 | 180.0 | 185.1 | 107.8 | 14.9 | extracted | CI |
+| settle_top (ns) | at most 200 | 146.4 | 194.1 | 151.6 | 114.1 | 5.9 | extracted | CI |
+| settle_bottom (ns) | at most 200 | 146.8 | 195.5 | 152.2 | 114.7 | 4.5 | extracted | CI |
+| settle_extracted (ns), integrator1 configuration | at most 200 | 146.8 | 195.5 | 174.5 | 114.7 | 4.5 | extracted | pending (tool), the settle bench of the integrator1 configuration in CI |
+| pm_int1 (deg) | at least 55 | 65.7 | 65.1 | 64.4 | 65.9 | 9.4 | schematic pieces, extracted wiring lumped | CI |
+| pm_int2 (deg) | at least 55 | 67.6 | 67.3 | 66.7 | 67.4 | 11.7 | not in the bench | CI |
 | startup (cycles) | at most 20 | 14 | 15 | 16 | 14 | 4 | extracted | CI |
-| offset_trimmed (mV), worst of 8 dice | at most 0.3 | 0.215 | 0.212 |  | 0.226 | 0.074 | extracted | CI |
-| offset_untrimmed (mV), stretch, worst of 8 dice | at most 12 | 3.21 | 3.16 |  | 3.31 | 8.69 | extracted | CI |
-| offset_range (mV), 27 C trim, -40 and 125 C, 1.62 and 1.98 V, worst of 32 | at most 1.5 | 0.211 |  |  |  | 1.289 | extracted | CI |
-| offset_cm02_shift (uV), nominal die | -25 to 25 | -1.08 | 0.58 | -1.33 | -1.24 | 23.67 | extracted | CI |
-| offset_cm04_shift (uV), nominal die | -25 to 25 | -0.80 | -0.74 | -0.43 | 0.41 | 24.20 | extracted | CI |
-| sum_cm02_shift (mV) | -5 to 5 | 2.75 | 2.42 | 2.43 | 3.15 | 1.85 | extracted | CI |
-| sum_cm04_shift (mV) | -5 to 5 | -2.53 | -2.21 | -2.20 | -2.86 | 2.14 | extracted | CI |
-| trim_bit_weights (%), nominal die | at most 3 | 1.17 | 1.08 | 1.11 | 1.55 | 1.45 | extracted | CI |
-| trim_step (%), nominal die | -2 to 2 | 1.22 | 1.17 | 1.18 | 1.30 | 0.70 | extracted | CI |
-| trim_range_pos (mV) | at least 12 | 12.21 | 12.21 | 12.21 | 12.22 | 0.21 | extracted | CI |
-| trim_range_neg (mV) | at least 12 | 12.22 | 12.22 | 12.21 | 12.22 | 0.21 | extracted | CI |
+| offset_trimmed (mV), worst of 8 dice | at most 0.3 | 0.228 | 0.213 |  | 0.225 | 0.072 | extracted | CI |
+| offset_untrimmed (mV), stretch, worst of 8 dice | at most 12 | 5.34 | 5.28 |  | 5.43 | 6.57 | extracted | CI |
+| offset_range (mV), 27 C trim, -40 and 125 C, 1.62 and 1.98 V, worst of 32 | at most 1.5 | 0.218 |  |  |  | 1.282 | extracted | CI |
+| offset_cm02_shift (uV), nominal die | -25 to 25 | -0.98 | -0.49 | 0.12 | -3.71 | 21.29 | extracted | CI |
+| offset_cm04_shift (uV), nominal die | -25 to 25 | 0.03 | -1.43 | 0.33 | 5.54 | 19.46 | extracted | CI |
+| sum_cm02_shift (mV) | -5 to 5 | 2.74 | 2.43 | 2.44 | 3.14 | 1.86 | extracted | CI |
+| sum_cm04_shift (mV) | -5 to 5 | -2.53 | -2.21 | -2.23 | -2.87 | 2.13 | extracted | CI |
+| trim_bit_weights (%), nominal die | at most 3 | 1.23 | 1.03 | 1.11 | 1.59 | 1.41 | extracted | CI |
+| trim_step (%), nominal die | -2 to 2 | 1.22 | 1.17 | 1.17 | 1.29 | 0.71 | extracted | CI |
+| trim_range_pos (mV) | at least 12 | 12.22 | 12.21 | 12.21 | 12.20 | 0.20 | extracted | CI |
+| trim_range_neg (mV) | at least 12 | 12.21 | 12.22 | 12.21 | 12.23 | 0.21 | extracted | CI |
 | top_plate_imbalance (fF) | at most 0.3 | 0.062 | 0.062 | 0.062 | 0.062 | 0.238 | extraction | CI |
 | summing_imbalance (fF) | at most 0.3 | 0.011 | 0.011 | 0.011 | 0.011 | 0.289 | extraction | CI |
 | trim_bus_imbalance (fF) | at most 0.3 | 0.001 | 0.001 | 0.001 | 0.001 | 0.299 | extraction | CI |
-| supply_typical (uA) | at most 500 | 357.1 |  |  |  | 142.9 | extracted | CI |
-| noise_inband (uVrms), stretch, estimate | at most 25 | 30.3 | 32.8 | 26.9 | 28.0 | missed by 7.8 | schematic pieces, extracted wiring lumped | CI, pending |
-| sndr_model (dB), stretch | at least 85 | 75.74 | 75.19 | 76.83 | 76.56 | missed by 9.81 | model | CI, pending |
+| supply_typical (uA) | at most 500 | 358.7 |  |  |  | 141.3 | extracted | CI |
+| noise_inband (uVrms), stretch, estimate | at most 25 | 28.0 | 30.6 | 24.8 | 25.7 | missed by 5.6 | schematic pieces, extracted wiring lumped | CI, pending |
+| sndr_model (dB), stretch | at least 85 | 76.47 | 75.56 | 77.16 | 77.14 | missed by 9.44 | model | CI, pending |
 | logic_bench (failures) | 0 | 0 |  |  |  | 0 | model and RTL | CI |
 | logic_reset (unknown outputs) | 0 | 0 |  |  |  | 0 | RTL | CI |
 | logic_route (violations) | 0 | 0 |  |  |  | 0 | routed logic | CI |
@@ -164,19 +165,19 @@ The table gives each row of the sign-off configurations at each corner, with the
 | comparator_hysteresis (mV) | -2 to 2 | 1 | 1 | 1 | 1 | 1 | not in the bench | CI |
 | comparator_kickback (mV) | at most 20 | 10.66 | 9.02 | 9.55 | 12.73 | 7.27 | not in the bench | CI |
 
-Every figure comes from the sign-off in CI of commit 12781b5 (.ci/run in a fresh clone beside the shared folder), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason. The dc rows take the error against the bench's 0.6 V source, so the ladder's own load on the reference counts; the figure against vref inside the macro is printed beside it by the bench (error_internal_pct_fs, 0.0355% FS at tt). The model's one-step rows step the model once from each transistor state of the dc run's 256 averaged cycles, and the model's comparator is checked on the transistor's x2 at each decision.
+Every figure comes from the sign-off in CI of commit b0b5b38 (.ci/run in a fresh clone beside the shared folder), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason. The dc rows take the error against the bench's 0.6 V source, so the ladder's own load on the reference counts; the figure against vref inside the macro is printed beside it by the bench (error_internal_pct_fs, 0.0234% FS at tt). The model's one-step rows step the model once from each transistor state of the dc run's 256 averaged cycles, and the model's comparator is checked on the transistor's x2 at each decision.
 
 signoff labels every row "met on the schematic", because the blocks other than the first integrator have no layout. "extracted" means that the first integrator is Magic's extraction (capacitance only, fingers merged) and every other block is its schematic with estimated wire loads. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis. offset_trimmed is not run at ss_cold, whose process is trimmed at ss_hot's 27 C point. The pending rows, with their reasons, are in signoff/pending.
 
 ## Plots
 
-The plots are made by `make plots`, which runs the two benches below once outside CI. scripts/plot.tcl takes the plotted columns out of each bench's data, and gnuplot draws them with the scripts in scripts/plots. All four were drawn that way by `make plots` on the circuit of commit ad47836, whose first integrator joined Cs1's top plates through two switches in series; the single join switch that followed gave the same settle figures at ss_hot to 0.1 ns in the CI of 12781b5 (188.7, 147.4 and 197.6 ns) and the same pm_int1 at tt (67.6 deg).
+The plots are made by `make plots`, which runs the two benches below once outside CI. scripts/plot.tcl takes the plotted columns out of each bench's data, and gnuplot draws them with the scripts in scripts/plots. All four were drawn that way by `make plots` on the circuit of commit b0b5b38, whose settle figures at ss_hot (195.5 ns for the worst full step and 180.0 ns for the common mode) and pm_int1 at tt (65.7 deg) are those of its CI.
 
-The first integrator's settling at its slowest corner comes from `signoff sim signoff/dsm2.toml settle --corner ss_hot` on the extracted first integrator, the bench and corner of the worst settle_diff figure. The waveform shows the idle cycles and the two full steps of 0.6 V, and the second plot shows how far x1 is from its settled value during the phase 2 of the full step down, against the 0.6 mV band (0.1% of a full step).
+The first integrator's settling at its slowest corner comes from `signoff sim signoff/dsm2.toml settle --corner ss_hot` on the extracted first integrator, the bench and corner of the worst settle_diff figure. The waveform shows the idle cycle, the three measured full steps of 0.6 V (to +0.83 V, from +0.3 to -0.3 V and to -0.83 V), each in a phase 2 held through the next slot, and the cycles that bring x1 to each step's start. The second plot shows how far x1 is from its final value during the phase 2 of the step to -0.83 V, the slowest, against the 0.6 mV band (0.1% of a full step).
 
 ![x1 after full steps, extracted first integrator, ss_hot](settle_worst.png)
 
-![Settling error of the full step down, extracted first integrator, ss_hot](settle_error_worst.png)
+![Settling error of the full step to -0.83 V, extracted first integrator, ss_hot](settle_error_worst.png)
 
 OTA1's loop gain in the first integrator comes from `signoff sim signoff/dsm2.toml loop_int1 --corner tt`, with the first integrator built from its schematic pieces and the extracted wiring lumped beside them. The loop gain keeps the feedforward path through Ci1. At tt phase 1 (holding) has the larger feedback factor and the higher crossover, and it sets pm_int1. Below about 10 kHz both curves follow the bench's own DC path, which holds the operating point and is open at the frequencies of interest.
 

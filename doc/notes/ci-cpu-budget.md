@@ -78,3 +78,5 @@ The offset_cm run took 155 s of ngspice at tt on the extraction of commit 30131f
 ## Result in cycles
 
 The CI of 12781b5 (.ci/run in a fresh clone beside the shared folder) counted 4,170 simulated cycles from its run folders, as in the table above, and took 167.1 CPU-minutes and 1561 s of wall time on 8 cores of this machine. The offset bench took 97.4 minutes of ngspice, about 2.2 s a cycle of the stage with eight runs side by side. The CI of fa5482c, the same work before the OTA block run's zero point was nulled, took 176.9 CPU-minutes and 1651 s. The budget of CPU-minutes has become this count, which is met, so it has left signoff/pending; the attempts above stay as the record.
+
+The settle bench's held phases (doc/notes/ota1-cascode-headroom.md) keep its 11 cycles: one idle cycle and three held slots take the place of six idle cycles, and the CI of b0b5b38 counted the same 4,170 cycles.

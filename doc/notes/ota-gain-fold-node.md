@@ -7,3 +7,5 @@ We lowered the vbnc diode (MNCB) to 0.8 um and the vbpc diode (MPCB) to 1.6 um. 
 The price is output swing at ss_hot, where the higher saturation voltages leave a linear range of 0.86 V differential (gain above 210) against 1.07 V at ss_cold.
 
 Seen in the schematic at ss_hot and ff_cold, in the open-loop AC bench (scratch runs ac_ss_hot and ac_ff_cold, first sizing).
+
+The cascode bias diodes were moved again, to MPCB 3.2/1 and MNCB 1.4/1, with wider cascodes and sinks, so that the cascodes keep their saturation at the ends of x1's swing. OTA1's gain is now 66.6 to 67.8 dB (doc/notes/ota1-cascode-headroom.md).
