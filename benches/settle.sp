@@ -25,9 +25,10 @@ xsrc vref ibias trim5 trim4 trim3 trim2 trim1 trim0 bench_sources
 * Inputs change in the gap before the phase 1 that samples them, so that no input edge couples
 * into a measured phase, and y just after phi1 rises, as the comparator's latch does. vincm is
 * the input common mode, 0.3 V but for the crossings.
-* The levels in slots 2, 5 and 8 aim about 8 mV beyond their nominal steps, which is what x1
-* loses to the DAC and phase edges at tt and ss_hot, so that each measured step starts within a
-* few millivolts of its level.
+* The inputs of slots 2, 5 and 8 ask 8 to 10 mV more than their nominal steps, for what x1 loses
+* to the DAC and phase edges and, before the centre step, for x1's shift in a phase 1 that repeats
+* y (doc/notes/settle-top-step.md), so that each measured step starts within a few millivolts of
+* its level.
 .param vincm=0.3
 vsp vips 0 pwl(0 {vincm} 490n {vincm} 492n {vincm + 0.3} 990n {vincm + 0.3} 992n {vincm + 0.238}
 + 1490n {vincm + 0.238} 1492n {vincm + 0.3} 2490n {vincm + 0.3} 2492n {vincm - 0.24}

@@ -99,8 +99,8 @@ proc step_option {pulses index} {
 }
 
 # Time after the edge at which the step last leaves the band about its value at the end of the
-# measured window, found by bisection, plus the lead from p2's 10% crossing to the edge
-proc true_settle_ns {pulse tolerance {lead 0.8e-9} {guard 5e-9}} {
+# measured window, found by bisection, plus the delay from p2's 10% crossing to the edge
+proc true_settle_ns {pulse tolerance {delay 0.8e-9} {guard 5e-9}} {
     set length [expr {([lindex $pulse 5] ? 728e-9 : 228e-9) - $guard + 0.2e-9 - 1e-9}]
     set final [step_value $pulse $length]
     set low 0.0
@@ -113,7 +113,7 @@ proc true_settle_ns {pulse tolerance {lead 0.8e-9} {guard 5e-9}} {
             set high $middle
         }
     }
-    return [expr {($low + $lead) * 1e9}]
+    return [expr {($low + $delay) * 1e9}]
 }
 
 # size tau1 share tau2 cm-kick held. Pulses 1, 3 and 5 are held and measured as the top, centre
