@@ -72,7 +72,7 @@ The sign-off's budget is a count: at most 4,200 simulated clock cycles of the fi
 | dc bench | 89.4 minutes of ngspice over its 4 corners |
 | longest single run | dc run 2 at tt, 264 modulator cycles in 1221 s |
 
-That CI shared the machine with `make crossings`, which kept one ngspice run of its own going beside it. Its CPU time and wall time are about twice those of the CI of 12781b5 (167.1 CPU-minutes and 1561 s), which simulated the same 4,170 cycles; how much of that the other load caused was not measured.
+That CI shared the machine with `make crossings`, which kept one ngspice run of its own going beside it. The CI of 34d0a73, whose circuit, benches and figures are the same, ran on the machine alone and took 344.0 CPU-minutes and 3258 s, so the machine itself ran about twice as slow as for the CI of 12781b5 (167.1 CPU-minutes and 1561 s for the same 4,170 cycles).
 
 The whole sign-off integrates by trapezoids with trtol 1, which the comparator needs, and solves with KLU (doc/notes/integration-method.md, doc/notes/solver-klu.md). The offset decks, which hold no comparator, leave trtol at 7 and set reltol 1e-4 for the trim runs and 2e-4 for the trimmed window (doc/notes/offset-windows.md). The noise deck goes back to the sparse solver, as ngspice runs no noise analysis under KLU. Every offset and dc run starts from an operating point of its own deck (doc/notes/offset-start.md).
 
