@@ -111,8 +111,8 @@ proc step_settling {times difference pulse from to options name} {
 
 proc main {arguments} {
     variable step_names
-    lassign [parse_options $arguments {--tol 0.6e-3 --cm-tol 1e-3 --ends-tol 10e-3 --quiet 10e-6 --quiet-span 100e-9
-                                     --end-guard 5e-9}] \
+    lassign [parse_options $arguments {--tol 0.6e-3 --cm-tol 1e-3 --ends-tol 10e-3 --quiet 10e-6 --cm-quiet 10e-6
+                                     --quiet-span 100e-9 --end-guard 5e-9}] \
         options steps
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
@@ -131,6 +131,7 @@ proc main {arguments} {
     set cm_worst ""
     set cm_start ""
     set drift_worst 0.0
+    set cm_drift_worst 0.0
     foreach name $step_names {
         if {![dict exists $steps $name]} {
             continue
@@ -142,8 +143,14 @@ proc main {arguments} {
         set pulse [lindex $pulses $index]
         lassign $pulse start stop
         lassign [step_settling $times $difference $pulse $from $to $options $name] settle step drift
-        set cm_settle [measure::settle_time $times $common $start [expr {$stop - [dict get $options --end-guard]}] \
-                           [dict get $options --cm-tol]]
+        # the common mode's final value is held to the same stillness as x1d's
+        set end [expr {$stop - [dict get $options --end-guard]}]
+        set cm_drift [measure::peak_to_peak $times $common [expr {$end - [dict get $options --quiet-span]}] $end]
+        if {$cm_drift > [dict get $options --cm-quiet]} {
+            error [format "x1cm still moves %.2f uV over the last %.1f ns of the %s step's phase, more than %.2f uV, so its final value is not reached" \
+                       [expr {$cm_drift * 1e6}] [expr {[dict get $options --quiet-span] * 1e9}] $name [expr {[dict get $options --cm-quiet] * 1e6}]]
+        }
+        set cm_settle [measure::settle_time $times $common $start $end [dict get $options --cm-tol]]
         set cm_offset [expr {[measure::value_at $times $common $start] - [measure::value_at $times $target $start]}]
 
         lappend figures settle_${name}_ns [expr {$settle * 1e9}] ${name}_step_v $step
@@ -153,6 +160,7 @@ proc main {arguments} {
             set cm_start $cm_offset
         }
         set drift_worst [expr {max($drift_worst, $drift)}]
+        set cm_drift_worst [expr {max($cm_drift_worst, $cm_drift)}]
     }
 
     # settle_ns and cm_settle_ns are the worst of the measured steps
@@ -163,6 +171,7 @@ proc main {arguments} {
     }
     puts [format "cm_start_mv = %.6g" [expr {$cm_start * 1e3}]]
     puts [format "end_drift_uv = %.6g" [expr {$drift_worst * 1e6}]]
+    puts [format "cm_end_drift_uv = %.6g" [expr {$cm_drift_worst * 1e6}]]
 }
 
 if {[catch {main $argv} message]} {

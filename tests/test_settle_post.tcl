@@ -14,9 +14,10 @@ proc step_value {pulse elapsed} {
 }
 
 # options: columns, undershoot (p2's dip before it rises), fall_kick (x1cm after the fall),
-# end_kick (x1d from 1 ns before the fall), stop (time of the last sample)
+# end_kick (x1d from 1 ns before the fall), cm_tau (the common-mode kicks' time constant), stop
+# (time of the last sample)
 proc settle_case {folder pulses args} {
-    set options [dict merge {columns {time x1d x1cm vcmo p2} undershoot 0 fall_kick 0 end_kick 0 stop ""} $args]
+    set options [dict merge {columns {time x1d x1cm vcmo p2} undershoot 0 fall_kick 0 end_kick 0 cm_tau 20e-9 stop ""} $args]
     set slots {}
     set slot 0
     foreach pulse $pulses {
@@ -62,7 +63,7 @@ proc settle_case {folder pulses args} {
         }
         set x1cm 0.9
         if {$time > $edge} {
-            set x1cm [expr {0.9 + $kick * exp(-($time - $edge) / 20e-9)}]
+            set x1cm [expr {0.9 + $kick * exp(-($time - $edge) / [dict get $options cm_tau])}]
             if {$time > $fall + 0.6e-9} {
                 set x1cm [expr {$x1cm + [dict get $options fall_kick]}]
             }
@@ -139,7 +140,7 @@ test settle_post_two_time_constants {
     lassign [run_script settle_post.tcl [standard_arguments $standard_pulses] [list SIGNOFF_DIR $folder]] status output errors
     expect_equal $status 0 "exit status ($errors)"
     set found [figures $output]
-    expect_equal [lsort [dict keys $found]] {bottom_step_v centre_step_v cm_settle_ns cm_start_mv end_drift_uv settle_bottom_ns settle_centre_ns settle_ns settle_top_ns top_step_v} "figures"
+    expect_equal [lsort [dict keys $found]] {bottom_step_v centre_step_v cm_end_drift_uv cm_settle_ns cm_start_mv end_drift_uv settle_bottom_ns settle_centre_ns settle_ns settle_top_ns top_step_v} "figures"
     set top [true_settle_ns [lindex $standard_pulses 1] 0.6e-3]
     expect_near [dict get $found settle_top_ns] $top 0.05 "settle_top_ns"
     # 25 ns alone would settle in about 170 ns, and the tail takes it past 228 ns
@@ -187,7 +188,7 @@ test settle_post_one_step {
     lassign [run_script settle_post.tcl $arguments [list SIGNOFF_DIR $folder]] status output errors
     expect_equal $status 0 "exit status ($errors)"
     set found [figures $output]
-    expect_equal [lsort [dict keys $found]] {centre_step_v cm_settle_ns cm_start_mv end_drift_uv settle_centre_ns settle_ns} "figures"
+    expect_equal [lsort [dict keys $found]] {centre_step_v cm_end_drift_uv cm_settle_ns cm_start_mv end_drift_uv settle_centre_ns settle_ns} "figures"
     expect_near [dict get $found settle_ns] [expr {0.8 + 22 * log(0.6 / 1.2e-3)}] 0.05 "settle_ns at 1.2 mV"
     expect_near [dict get $found cm_settle_ns] [expr {0.8 + 20 * log(1.5)}] 0.05 "cm_settle_ns at 2 mV"
 }
@@ -229,6 +230,20 @@ test settle_post_phase_too_short {
     set folder [settle_case [file join [scratch_folder] settle_short_phase] $pulses]
     expect_script_failure [run_script settle_post.tcl [list --top [step_option $pulses 1]] [list SIGNOFF_DIR $folder]] \
         "*still moves*top step's phase*final value is not reached*"
+}
+
+# Common-mode kicks that decay with 150 ns: the top step's 4 mV kick still moves about 31 uV over
+# the last 100 ns of its held phase, so its final value is not reached
+test settle_post_common_mode_too_slow {
+    global standard_pulses
+    set folder [settle_case [file join [scratch_folder] settle_cm_slow] $standard_pulses cm_tau 150e-9]
+    expect_script_failure [run_script settle_post.tcl [standard_arguments $standard_pulses] [list SIGNOFF_DIR $folder]] \
+        "*x1cm still moves 30.* uV*top step's phase*final value is not reached*"
+    # the same kicks with 20 ns are still at the end
+    set folder [settle_case [file join [scratch_folder] settle_cm_fast] $standard_pulses]
+    lassign [run_script settle_post.tcl [standard_arguments $standard_pulses] [list SIGNOFF_DIR $folder]] status output errors
+    expect_equal $status 0 "exit status ($errors)"
+    expect_near [dict get [figures $output] cm_end_drift_uv] 0 0.5 "cm_end_drift_uv"
 }
 
 test settle_post_pulse_missing {

@@ -14,7 +14,7 @@ T {offset is shaped by the first integrator, so the pair is small} 610 -350 0 0 
 T {10 uA, same unit as the tail} 1800 -580 0 0 0.2 0.2 {}
 T {10 uA, same density as OTA1 and the replica} 1800 -460 0 0 0.2 0.2 {}
 T {10 uA, same density as OTA1 and the replica} 1800 -340 0 0 0.2 0.2 {}
-T {fixed 12.9 uA of the 20 uA sink, on vbn, with the tail's excess} 1800 -160 0 0 0.2 0.2 {}
+T {fixed 12.9 uA on vbn: 12.5 of the 20 uA sink and most of the tail's excess} 1800 -160 0 0 0.2 0.2 {}
 T {CMFB share of the sink, 7.5 uA} 960 -180 0 0 0.2 0.2 {}
 N 800 -590 800 -560 {}
 N 800 -530 800 -480 {}

@@ -28,9 +28,9 @@ Each was tried with OTA1 alone in an operating-point sweep, its differential out
 ## Fix
 
 - The PMOS cascodes are twice as wide (720/1.5), which takes their saturation voltage to 0.10 V at ss_hot, and their replica in bias_gen follows at L = 1.5 um (90/1.5).
-- The folding sinks run at 4.5 um/uA at L = 3 um instead of 2.25, with the vbn replica at the same density. The CMFB's share is 50 uA (225/3 a side, cmctrl's old gate load) and the fixed share on vbn 82.2 uA. The 2.2 uA over 80 carry the tail's excess over its replica, whose Vsd is about 0.6 V lower, so cmctrl balances within 1 mV of vbn at every corner.
+- The folding sinks run at 4.5 um/uA at L = 3 um instead of 2.25, with the vbn replica at the same density. The CMFB's share is 50 uA (225/3 a side, cmctrl's old gate load) and the fixed share on vbn 82.2 uA. The 2.2 uA over 80 carry the tail's excess over its replica, whose Vsd is about 0.6 V lower, so cmctrl balances between 0.4 mV below and 1.0 mV above vbn over the corners (the operating-point sweep).
 - MPCB is 3.2/1 and MNCB 1.4/1. The PMOS sources keep 38 to 70 mV and the sinks 73 to 95 mV above saturation over the corners. With x1 at +-0.85 V at ss_hot the PMOS cascode keeps 60 mV and the NMOS cascode 69 mV, where they had -17 and -29 mV, and the error of every full step decays with 26 to 27 ns between 200 and 260 ns.
-- OTA2 shares the biases, so its sinks and PMOS cascodes follow the same densities (MPCP 60/1, MSF 58.25/3 with its tail's excess, MSC 33.75/3).
+- OTA2 shares the biases, so its sinks and PMOS cascodes follow the same densities (MPCP 60/1, MSF 58.25/3, MSC 33.75/3). MSF's 0.44 uA over 12.5 take most of its tail's excess: OTA2's cmctrl sits 1.1 to 2.1 mV above vbn over the corners, against 4.1 to 4.9 mV with MSF at 56.25 um (the same sweep with OTA2's sizes).
 
 The price is OTA1's low-frequency gain: 67.0 dB at ss_hot and 66.5 to 67.8 dB at the other corners, against 70.8 dB. The offset fit takes the leak as a term shared by a run's windows (design review R3), so the offset measurement does not rest on the gain. OTA1 draws the same 260 uA.
 
