@@ -21,7 +21,7 @@ The loop is the Boser-Wooley arrangement of two delaying integrators, a1 = a2 = 
 
 The first integrator is drawn (layout/integrator1.tcl) and passes DRC in KLayout and Magic and LVS in netgen. Cs1's top plates are joined to each other through one switch in phase 1 rather than reset to VREFMID, so the input's common mode puts no charge on the summing nodes, and the layout is drawn as p/n mirror images so that the two top-plate nets carry equal parasitics (doc/notes/layout-common-mode-balance.md, doc/notes/top-plate-join-switch.md). Every bench that includes the first integrator (settle, startup, supply, and the offset, offset_cm and dc command benches) simulates Magic's extraction with capacitance only, each transistor's fingers merged into one device (scripts/merge_extracted.tcl). The loop and noise benches build the first integrator from its schematic pieces with the extracted wiring lumped beside them (benches/include/int1_wiring.spice). signoff labels every row "met on the schematic", because the other blocks of each bench are not drawn; the column below says what each bench simulates.
 
-The figures are from the sign-off in CI (.ci/run in a fresh clone of b0b5b38 beside the shared folder), where the modulator's configuration ended SIGNOFF PASS and the first integrator's SIGNOFF OPEN (settle_extracted, pending with a tool reason), with all four planted faults caught and 208 script tests passed. Limits are the specification's; the project's own rows are in signoff/dsm2.toml.
+The figures are from the sign-off in CI (.ci/run in a fresh clone of 84b30d2 beside the shared folder), where the modulator's configuration ended SIGNOFF PASS and the first integrator's SIGNOFF OPEN (settle_extracted, pending with a tool reason), with all four planted faults caught and 209 script tests passed. Limits are the specification's; the project's own rows are in signoff/dsm2.toml.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | first integrator |
 |---|---|---|---|---|---|---|
@@ -63,16 +63,16 @@ The offset bench (extracted first integrator, eight mismatch samples a corner) g
 
 The sign-off's budget is a count: at most 4,200 simulated clock cycles of the first integrator stage and of the modulator, which .ci/run reads from the run folders (scripts/cycle_count.tcl) and prints beside the CPU time and wall time, failing past the budget. doc/notes/ci-cpu-budget.md says where the cycles go.
 
-| CI of b0b5b38 | figure |
+| CI of 84b30d2 | figure |
 |---|---|
 | simulated cycles | 4170 simulated cycles (offset 2,464, dc 1,140, offset_cm 260, startup 140, settle 88 and 44 under the planted fault, supply 30, sndr 4) |
-| CPU time | 320.0 CPU-minutes |
-| wall time | 3225 s on 8 cores |
-| offset bench | 196.5 minutes of ngspice over its 56 points, about 3.3 s a cycle of the first integrator stage at tt and 4.3 s at ff_cold |
-| dc bench | 89.4 minutes of ngspice over its 4 corners |
-| longest single run | dc run 2 at tt, 264 modulator cycles in 1221 s |
+| CPU time | 361.8 CPU-minutes |
+| wall time | 3489 s on 8 cores |
+| offset bench | 210.2 minutes of ngspice over its 56 points, about 4.1 s a cycle of the first integrator stage at tt and 4.2 s at ff_cold, eight runs side by side |
+| dc bench | 88.1 minutes of ngspice over its 4 corners |
+| longest single run | dc run 2 at ff_cold, 264 modulator cycles in 1328 s (about 5.0 s a cycle) |
 
-That CI shared the machine with `make crossings`, which kept one ngspice run of its own going beside it. The CI of 34d0a73, whose circuit, benches and figures are the same, ran on the machine alone and took 344.0 CPU-minutes and 3258 s, so the machine itself ran about twice as slow as for the CI of 12781b5 (167.1 CPU-minutes and 1561 s for the same 4,170 cycles).
+The CIs of b0b5b38 and 34d0a73, with the same circuit and figures, took 320.0 and 344.0 CPU-minutes (3225 and 3258 s), the first with `make crossings` running beside it. The CI of 12781b5 took 167.1 CPU-minutes and 1561 s for the same 4,170 cycles, so the machine ran about twice as slow for these runs.
 
 The whole sign-off integrates by trapezoids with trtol 1, which the comparator needs, and solves with KLU (doc/notes/integration-method.md, doc/notes/solver-klu.md). The offset decks, which hold no comparator, leave trtol at 7 and set reltol 1e-4 for the trim runs and 2e-4 for the trimmed window (doc/notes/offset-windows.md). The noise deck goes back to the sparse solver, as ngspice runs no noise analysis under KLU. Every offset and dc run starts from an operating point of its own deck (doc/notes/offset-start.md).
 

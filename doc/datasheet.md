@@ -165,7 +165,7 @@ The table gives each row of the sign-off configurations at each corner, with the
 | comparator_hysteresis (mV) | -2 to 2 | 1 | 1 | 1 | 1 | 1 | not in the bench | CI |
 | comparator_kickback (mV) | at most 20 | 10.66 | 9.02 | 9.55 | 12.73 | 7.27 | not in the bench | CI |
 
-Every figure comes from the sign-off in CI of commit b0b5b38 (.ci/run in a fresh clone beside the shared folder), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason. The dc rows take the error against the bench's 0.6 V source, so the ladder's own load on the reference counts; the figure against vref inside the macro is printed beside it by the bench (error_internal_pct_fs, 0.0234% FS at tt). The model's one-step rows step the model once from each transistor state of the dc run's 256 averaged cycles, and the model's comparator is checked on the transistor's x2 at each decision.
+Every figure comes from the sign-off in CI of commit 84b30d2 (.ci/run in a fresh clone beside the shared folder), which ended SIGNOFF PASS for the modulator's configuration and SIGNOFF OPEN for the first integrator's, whose row is pending with a tool reason. The dc rows take the error against the bench's 0.6 V source, so the ladder's own load on the reference counts; the figure against vref inside the macro is printed beside it by the bench (error_internal_pct_fs, 0.0234% FS at tt). The model's one-step rows step the model once from each transistor state of the dc run's 256 averaged cycles, and the model's comparator is checked on the transistor's x2 at each decision.
 
 signoff labels every row "met on the schematic", because the blocks other than the first integrator have no layout. "extracted" means that the first integrator is Magic's extraction (capacitance only, fingers merged) and every other block is its schematic with estimated wire loads. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis. offset_trimmed is not run at ss_cold, whose process is trimmed at ss_hot's 27 C point. The pending rows, with their reasons, are in signoff/pending.
 

@@ -52,6 +52,6 @@ On the drawn and extracted first integrator of this change:
 - `signoff sim signoff/dsm2.toml loop_int1 loop_int2 --corner C` at each corner (schematic pieces, lumped wiring): pm_int1 64.4 to 65.9 deg, pm_int2 66.7 to 67.6 deg.
 - `signoff sim signoff/dsm2.toml supply --corner tt`: 358.7 uA. `signoff sim signoff/dsm2.toml noise --corner tt`: 28.0 uVrms (stretch row, still missed).
 
-The CI of b0b5b38 (.ci/run in a fresh clone beside the shared folder) gave the same settle, start-up and loop figures and met every row of the modulator's configuration. OTA1's gain in the model's block runs there was 66.6 to 67.8 dB. The offset before trim rose from 3.31 to 5.43 mV on the worst die (ff_cold sample 7) and from about 2.0 to 2.5 mV rms, which we have not traced; after trim the worst die reads 0.228 mV (tt sample 8), against 0.226 mV before.
+The CI of b0b5b38 (.ci/run in a fresh clone beside the shared folder) gave the same settle, start-up and loop figures and met every row of the modulator's configuration, and so did the CI of 84b30d2, whose post script also holds the common mode's final value to 10 uV over the last 100 ns (it moves at most 4.1 uV). OTA1's gain in the model's block runs there was 66.6 to 67.8 dB. The offset before trim rose from 3.31 to 5.43 mV on the worst die (ff_cold sample 7) and from about 2.0 to 2.5 mV rms, which we have not traced; after trim the worst die reads 0.228 mV (tt sample 8), against 0.226 mV before.
 
 The step to the bottom of the swing is still the slowest of the bench at ss_hot, and settle_diff there leaves 4.5 ns.
